@@ -190,6 +190,36 @@ def probe_subckt(text, subckt, new_name, nets, models=SKY130_MOSFETS, pieces=Tru
     return Probed(text=_join(cards[:-1]) + "\n".join(["* loop probe", *probes, *cards[-1].lines]) + "\n", moved=moved)
 
 
+def mosfet(card, models=SKY130_MOSFETS):
+    """(name, [drain, gate, source, bulk], model) of a MOSFET card, or None for any other card.
+
+    A card that names a MOSFET model anywhere but after exactly four nodes is refused.
+    """
+    if not card.words or card.kind not in "xm":
+        return None
+    head = card.head()
+    found = [n for n, word in enumerate(head) if n > 0 and _is_mosfet(card, head, word, models)]
+    if not found:
+        return None
+    if found != [5] or len(head) != 6:
+        raise NetlistError(f"line {card.first}: MOSFET {head[0]} needs drain gate source bulk and a model, has {' '.join(head[1:])}")
+    return head[0], head[1:5], head[5]
+
+
+def parameters(card):
+    """(name, value) of each key=value word after the head, names in lower case."""
+    words = [card.word(n) for n in range(len(card.head()), len(card.words))]
+    pairs = []
+    for word in re.sub(r"\s*=\s*", "=", " ".join(words)).split():
+        if word.lower() == "params:":
+            continue
+        name, equals, value = word.partition("=")
+        if not (name and equals and value):
+            raise NetlistError(f"line {card.first}: cannot read the parameter {word!r} of {card.word(0)}")
+        pairs.append((name.lower(), value))
+    return pairs
+
+
 def _block(text, subckt):
     cards = parse_cards(text)
     blocks = subckt_blocks(cards)
