@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/postamp.toml
 BENCHES := ac eye hd3 psrr power startup fvf_loop cmfb_loop servo_loop noise op bias
 
-.PHONY: all tables sizing typical test check signoff pending mirror-study clean
+.PHONY: all tables sizing typical test check signoff pending mirror-study crossed-study clean
 
 all: typical
 
@@ -48,6 +48,10 @@ mirror-study:
 	$(PYTHON) benches/mirror_only.py
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim study/mirror_mismatch.toml psrr --corner $$corner | grep '^row' || exit 1; done
+
+# rows at the crossed corners, shortest benches only, on the schematic
+crossed-study:
+	@$(SIGNOFF) sim study/crossed_corners.toml ac op bias fvf_loop cmfb_loop servo_loop --samples 0 -j 3 | grep '^row'
 
 clean:
 	rm -rf build

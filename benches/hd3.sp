@@ -21,8 +21,8 @@ XLOAD outp outn vddl limiter
 .save @m.xdut.xcell1.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell1.xm8.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcell1.xm8.msky130_fd_pr__nfet_01v8[gds]
 .save @m.xdut.xcell1.xm11.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell1.xm11.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcell1.xm11.msky130_fd_pr__nfet_01v8[gds]
 .save @m.xdut.xcell1.xm12.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell1.xm12.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcell1.xm12.msky130_fd_pr__nfet_01v8[gds]
-.save @m.xdut.xcell1.xm5b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell1.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell1.xm5b.msky130_fd_pr__pfet_01v8_lvt[gds]
-.save @m.xdut.xcell1.xm6b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell1.xm6b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell1.xm6b.msky130_fd_pr__pfet_01v8_lvt[gds]
+.save @m.xdut.xcell1.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell1.xm5b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcell1.xm5b.msky130_fd_pr__pfet_01v8[gds]
+.save @m.xdut.xcell1.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell1.xm6b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcell1.xm6b.msky130_fd_pr__pfet_01v8[gds]
 .save @m.xdut.xcell1.xm9.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell1.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell1.xm9.msky130_fd_pr__pfet_01v8_lvt[gds]
 .save @m.xdut.xcell1.xm10.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell1.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell1.xm10.msky130_fd_pr__pfet_01v8_lvt[gds]
 * cell 2
@@ -34,8 +34,8 @@ XLOAD outp outn vddl limiter
 .save @m.xdut.xcell2.xm8.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell2.xm8.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcell2.xm8.msky130_fd_pr__nfet_01v8[gds]
 .save @m.xdut.xcell2.xm11.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell2.xm11.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcell2.xm11.msky130_fd_pr__nfet_01v8[gds]
 .save @m.xdut.xcell2.xm12.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcell2.xm12.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcell2.xm12.msky130_fd_pr__nfet_01v8[gds]
-.save @m.xdut.xcell2.xm5b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell2.xm5b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell2.xm5b.msky130_fd_pr__pfet_01v8_lvt[gds]
-.save @m.xdut.xcell2.xm6b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell2.xm6b.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell2.xm6b.msky130_fd_pr__pfet_01v8_lvt[gds]
+.save @m.xdut.xcell2.xm5b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell2.xm5b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcell2.xm5b.msky130_fd_pr__pfet_01v8[gds]
+.save @m.xdut.xcell2.xm6b.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcell2.xm6b.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcell2.xm6b.msky130_fd_pr__pfet_01v8[gds]
 .save @m.xdut.xcell2.xm9.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell2.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell2.xm9.msky130_fd_pr__pfet_01v8_lvt[gds]
 .save @m.xdut.xcell2.xm10.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcell2.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcell2.xm10.msky130_fd_pr__pfet_01v8_lvt[gds]
 

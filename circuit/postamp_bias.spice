@@ -38,7 +38,7 @@ XMS2 ds2 vnf vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=5 mult=5 ad=0.725 as=0.
 XMS2C ib2 vncf ds2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 mult=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 x XM1C
 * The servo's sink has no cascode: the servo's tail node sits near 0.25 V at ss_cold, where a
 * cascoded sink leaves saturation and passes supply ripple into the trim current.
-XMS3 ib3 vnf vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=5 mult=5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 5 x XM1, 50 uA
+XMS3 ib3 vnf vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 m=10 mult=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 10 x XM1, 100 uA, for the trim range into the 400 ohm RL halves
 
 * start-up
 * The detector pulls sense low only once a copy of XM1 and XM1C conducts, because vn alone
@@ -57,5 +57,10 @@ XMOFFNC vnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 XMOFFS sense enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static
 XMOFFP vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static
 XMOFFPC vpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static
+* With en low the sinks are off, and each cell's PMOS diode would let its gates sag to a leaking
+* VSG. The pull-ups hold the sink pins at vdd instead.
+XMOFFS1 ib1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static
+XMOFFS2 ib2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static
+XMOFFS3 ib3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, static
 
 .ends postamp_bias

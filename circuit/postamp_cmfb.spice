@@ -3,8 +3,8 @@
 .subckt postamp_cmfb sense ref out nbias vdd vss
 
 * input pair
-XMC1 side sense tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10, 50 uA; NMOS, a PMOS pair has no room at 1.2 V
-XMC2 out ref tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
+XMC1 side sense tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 11, 50 uA; low-VT NMOS, which keeps the tail in saturation at slow NMOS and 85 C
+XMC2 out ref tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMC1
 
 * tail
 XMC5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=15 l=1 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16 $ copy of the cell's tail diode, 100 uA

@@ -23,28 +23,28 @@ XCI int d1 sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.5 pF, loop crossover nea
 CPB d1 vss 40f $ estimate, MIM bottom plate on d1
 
 * Gm2, sinking the trim current from cell 1's outputs
-XM2I xi int ib vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ gm/ID 22, 24 uA; low VGS keeps the tail node 0.26 V up at ss_cold, 2 um fingers to match XMTI
-XM2D xd d1 ib vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ as XM2I
-XMCI trimp vcn xi vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 for about 1.5 fF on midp, VDSAT 0.12 V at 24 uA
-XMCD trimn vcn xd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMCI
+XM2I xi int ib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm/ID 22, 50 uA; low VGS keeps the tail node 0.26 V up at ss_cold, 2 um fingers to match XMTI
+XM2D xd d1 ib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ as XM2I
+XMCI trimp vcn xi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ W 4 for about 3 fF on midp, VDSAT 0.12 V at 50 uA
+XMCD trimn vcn xd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ as XMCI
 
 * common-mode return
 * Without it the trim sink lowers cell 1's output common mode by 5 to 6 mV, which costs
 * cell 2 its headroom at ff_hot. Each side gives back the current that its Gm2 half sinks.
-XMSP sp tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=4 nf=12 ad=12.18 as=14.21 pd=86.48 ps=100.9 $ 10.5 x XMPB, the taps being a twentieth of a Gm2 half
-XMSN sn tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=4 nf=12 ad=12.18 as=14.21 pd=86.48 ps=100.9 $ as XMSP
-XMSPC trimp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ cascode, about 0.25 V VDSAT at 24 uA
-XMSNC trimn vcp sn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ as XMSPC
+XMSP sp tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=24 ad=24.36 as=26.39 pd=175 ps=189.5 $ 10.5 x XMPB, the taps being a twentieth of a Gm2 half
+XMSN sn tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=168 l=4 nf=24 ad=24.36 as=26.39 pd=175 ps=189.5 $ as XMSP
+XMSPC trimp vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ cascode, about 0.25 V VDSAT at 50 uA
+XMSNC trimn vcp sn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ as XMSPC
 
 * bias from the taps
-* One finger of each Gm2 half is tapped off, so the taps sum to a fixed share of ib whatever the trim.
-XMTI tap int ib vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of XM2I, 1.2 uA
-XMTD tap d1 ib vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of XM2D, 1.2 uA
-XMPB tap tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 8, 2.4 uA
+* Two fingers of each Gm2 half are tapped off, so the taps sum to a fixed share of ib whatever the trim.
+XMTI tap int ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ two fingers of XM2I, 2.5 uA
+XMTD tap d1 ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ two fingers of XM2D, 2.5 uA
+XMPB tap tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2 $ gm/ID 8, 5 uA
 XMPC vcn tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up for vcn, 0.6 uA at the triode edge at tt; vcn only has to follow ib
 XMCB vcn vcn cb vss sky130_fd_pr__nfet_01v8 w=0.5 l=11 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, VGS 0.34 V above XMCI at tt, which sets the VDS of Gm2
 XMCB2 cb vcn ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=11 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMCB
-XMPN nb tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of XMPB, 0.7 uA
+XMPN nb tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of XMPB, 0.7 uA
 XMNV vcp nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMND, 0.7 uA
 XMPV vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, VSG of XMSPC plus the VDSAT of XMSP
 XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 20, 0.7 uA

@@ -93,5 +93,5 @@ print(f"XMPU 0.42/10 pull-up at the table edge, VSG 1.5 V: about {strongest(pfet
       f"1 uA at 1.8 V in simulation, against {IREF * 1e6:.0f} uA in the XMPD + XMPDC copy of XM1 + XM1C")
 print(f"XMSTART 0.42/4 kick at the table edge, VGS 1.5 V: about {strongest(nfet, 4.0) * 0.42 * 1e6:.1f} uA, 13 uA at 1.8 V in simulation")
 
-total = 2 * IREF + IREF + 2 * SINK
-print(f"block current {total * 1e6:.0f} uA: core {2 * IREF * 1e6:.0f}, cascode gates {IREF * 1e6:.0f}, sinks {2 * SINK * 1e6:.0f}")
+total = 2 * IREF + IREF + 2 * SINK + 2 * SINK
+print(f"block current {total * 1e6:.0f} uA: core {2 * IREF * 1e6:.0f}, cascode gates {IREF * 1e6:.0f}, cell sinks {2 * SINK * 1e6:.0f}, servo sink {2 * SINK * 1e6:.0f}")

@@ -16,13 +16,13 @@ SCALE = {"tt": 1.0, "ss_cold": 0.70, "ss_hot": 0.93, "ff_cold": 1.03, "ff_hot": 
 
 # devices: name, kit device, W, L, current at tt, source-to-body voltage
 DEVICES = [
-    ("XM1", "nfet_01v8", 108, 0.35, IB, 0.0),
-    ("XM3", "nfet_01v8", 48, 0.5, IB, 0.0),
-    ("XM7", "nfet_01v8", 96, 0.5, N * IB, 0.0),
-    ("XM11", "nfet_01v8", 216, 0.35, N * IB, 0.0),
-    ("XM5A", "pfet_01v8_lvt", 100, 1.0, IB, 0.0),
+    ("XM1", "nfet_01v8", 162, 0.35, IB, 0.0),
+    ("XM3", "nfet_01v8", 72, 0.35, IB, 0.0),
+    ("XM7", "nfet_01v8", 144, 0.35, N * IB, 0.0),
+    ("XM11", "nfet_01v8", 324, 0.35, N * IB, 0.0),
+    ("XM5B", "pfet_01v8", 315, 0.35, IB, 0.0),
     ("XM9", "pfet_01v8_lvt", 720, 1.0, N * IB, 0.0),
-    ("XMC1", "nfet_01v8", 6, 0.5, 50e-6, 0.5),
+    ("XMC1", "nfet_01v8_lvt", 6, 0.5, 50e-6, 0.5),
     ("XMC4", "pfet_01v8_lvt", 36, 1.0, 50e-6, 0.0),
 ]
 
@@ -43,8 +43,8 @@ def main():
     print("\nFVF headroom at 1.2 V input, Vd = Ib Rd scaled with the bias current")
     print("corner    VGS1   VDSAT1  VGS3   VDSAT3  Vd     M1 margin  M3 margin")
     for corner in SCALE:
-        m1 = operating_point("nfet_01v8", corner, 108, 0.35, IB, 0.0)
-        m3 = operating_point("nfet_01v8", corner, 48, 0.5, IB, 0.0)
+        m1 = operating_point("nfet_01v8", corner, 162, 0.35, IB, 0.0)
+        m3 = operating_point("nfet_01v8", corner, 72, 0.35, IB, 0.0)
         drop = VD * SCALE[corner]
         vy = VCM - m1["vgs"]
         vx = m3["vgs"] + drop

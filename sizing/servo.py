@@ -10,13 +10,13 @@ from gmid import Device  # noqa: E402
 
 # ib3 sink per corner and the transresistance from a +/-1 uA trim at midp/midn to the
 # differential output, both from dev runs of the bias block and the two cells
-SINK_UA = {"tt": 50.0, "ss_cold": 35.0, "ss_hot": 46.5, "ff_cold": 51.7, "ff_hot": 71.0}
-RT_KOHM = {"tt": 3.97, "ss_cold": 4.445, "ss_hot": 4.248, "ff_cold": 3.49, "ff_hot": 3.448}
-TAP_SHARE = 1 / 21          # one 2 um finger per 20-finger Gm2 half
+SINK_UA = {"tt": 100.0, "ss_cold": 70.0, "ss_hot": 93.0, "ff_cold": 103.4, "ff_hot": 142.0}
+RT_KOHM = {"tt": 2.10, "ss_cold": 2.34, "ss_hot": 2.38, "ff_cold": 1.80, "ff_hot": 1.84}
+TAP_SHARE = 1 / 21          # two 2 um fingers per 40-finger Gm2 half
 NEEDED_MV = 60.0
 
 GM1_TAIL = 85e-9
-GM2_HALF = 24e-6
+GM2_HALF = 50e-6
 SENSE_R = 500e3
 CINT = 4.5e-12
 
@@ -38,9 +38,9 @@ def show(name, device, width, length, current, note=""):
 print("devices at tt")
 pair = show("XMA", nfet, 16, 20, GM1_TAIL / 2, "sense pair, weak inversion for gm/ID near 25")
 load = show("XMLD", plvt, 2, 40, GM1_TAIL / 2, "two L = 20 in series")
-gm2 = show("XM2I", nlvt, 40, 0.5, GM2_HALF, "Gm2 half, low VGS for the tail headroom at ss_cold")
-show("XMCI", nlvt, 2, 0.15, GM2_HALF, "cascode on midp")
-show("XMTI", nlvt, 2, 0.5, GM2_HALF / 20, "tap, one finger of XM2I")
+gm2 = show("XM2I", nlvt, 80, 0.5, GM2_HALF, "Gm2 half, low VGS for the tail headroom at ss_cold")
+show("XMCI", nlvt, 4, 0.15, GM2_HALF, "cascode on midp")
+show("XMTI", nlvt, 4, 0.5, GM2_HALF / 20, "tap, two fingers of XM2I")
 print(f"mirror mismatch is scaled by gm/ID of the load over the pair: {load['gm_id'] / pair['gm_id']:.2f}")
 
 print()
