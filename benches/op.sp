@@ -13,6 +13,9 @@ XLOAD outp outn vddl limiter
 
 * operating point of the signal path and CMFB devices
 .save inp inn outp outn xdut.midp xdut.midn
+* cell sinks' cascodes, whose pins sit a regular-VT diode below vdd
+.save @m.xdut.xbias.xms1c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xms1c.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xbias.xms2c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xms2c.msky130_fd_pr__nfet_01v8[vdsat]
 * servo tail sink and trim split
 .save @m.xdut.xbias.xms3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbias.xms3.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xservo.xm2i.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xservo.xm2d.msky130_fd_pr__nfet_01v8_lvt[id]

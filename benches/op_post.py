@@ -37,6 +37,8 @@ def main():
     # offset servo: its tail sink's headroom and how far its trim pair is switched
     margin, _ = least_margin(headroom(devices, ["xdut.xbias.xms3"]))
     print(f"servo_tail_margin_mv = {1e3 * margin:.2f}")
+    margin, where = least_margin(headroom(devices, ["xdut.xbias.xms1c", "xdut.xbias.xms2c"]))
+    print(f"sink_margin_mv = {1e3 * margin:.2f}")
     trim = devices["xdut.xservo.xm2i"]["id"][0], devices["xdut.xservo.xm2d"]["id"][0]
     print(f"servo_trim_fraction = {abs(trim[0] - trim[1]) / (trim[0] + trim[1]):.3f}")
 

@@ -10,14 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from benches import op_post  # noqa: E402
 
-MODELS = {"xm5b": "pfet_01v8_lvt", "xm6b": "pfet_01v8_lvt", "xm9": "pfet_01v8_lvt", "xm10": "pfet_01v8_lvt"}
+MODELS = {"xm5b": "pfet_01v8", "xm6b": "pfet_01v8", "xm9": "pfet_01v8_lvt", "xm10": "pfet_01v8_lvt",
+          "xcmfb.xmc1": "nfet_01v8_lvt", "xcmfb.xmc2": "nfet_01v8_lvt"}
 
 
 def vector(path, model, quantity):
     return f"@m.{path}.msky130_fd_pr__{model}[{quantity}]"
 
 
-def op_file(folder, cm=(-0.010, 0.015), follower=0.12, skew=0.007):
+def op_file(folder, cm=(-0.010, 0.015), follower=0.12, skew=0.007, sinks=(0.09, 0.07)):
     """An op.dat with known answers: two rows, the figures come from the last."""
     values = {"inp": 1.2, "inn": 1.2, "xdut.midp": 1.2 + cm[0], "xdut.midn": 1.2 + cm[0]}
     values["outp"] = 1.2 + cm[0] + cm[1] - 0.002
@@ -33,10 +34,14 @@ def op_file(folder, cm=(-0.010, 0.015), follower=0.12, skew=0.007):
             values[vector(f"{cell}.{device}", model, "gds")] = 1e-4
         for device in op_post.CMFB:
             margin = 0.08 if (cell, device) == ("xdut.xcell1", "xcmfb.xmc5") else 0.2
-            values[vector(f"{cell}.{device}", "nfet_01v8", "vds")] = 0.5
-            values[vector(f"{cell}.{device}", "nfet_01v8", "vdsat")] = 0.5 - margin
+            model = MODELS.get(device, "nfet_01v8")
+            values[vector(f"{cell}.{device}", model, "vds")] = 0.5
+            values[vector(f"{cell}.{device}", model, "vdsat")] = 0.5 - margin
     values[vector("xdut.xbias.xms3", "nfet_01v8", "vds")] = 0.3
     values[vector("xdut.xbias.xms3", "nfet_01v8", "vdsat")] = 0.14
+    for sink, margin in zip(("xms1c", "xms2c"), sinks):
+        values[vector(f"xdut.xbias.{sink}", "nfet_01v8", "vds")] = 0.25
+        values[vector(f"xdut.xbias.{sink}", "nfet_01v8", "vdsat")] = 0.25 - margin
     values[vector("xdut.xservo.xm2i", "nfet_01v8_lvt", "id")] = 30e-6
     values[vector("xdut.xservo.xm2d", "nfet_01v8_lvt", "id")] = 10e-6
     names = list(values)
@@ -73,6 +78,7 @@ class OpPostTest(unittest.TestCase):
         self.assertAlmostEqual(found["follower_margin_mv"], 120, places=3)
         self.assertAlmostEqual(found["cmfb_margin_mv"], 80, places=3)
         self.assertAlmostEqual(found["servo_tail_margin_mv"], 160, places=3)
+        self.assertAlmostEqual(found["sink_margin_mv"], 70, places=3)
         self.assertAlmostEqual(found["servo_trim_fraction"], 0.5, places=3)
         self.assertAlmostEqual(found["vds7_vds3_mv"], 7, places=3)
         self.assertAlmostEqual(found["offset_mv"], 4, places=3)
@@ -87,6 +93,12 @@ class OpPostTest(unittest.TestCase):
             found = figures(folder)
         self.assertAlmostEqual(found["cm_error_mv"], 15, places=3)
         self.assertAlmostEqual(found["cm_shift_cell2_mv"], 10, places=3)
+
+    def test_worst_sink_in_either_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            op_file(folder, sinks=(0.04, 0.11))
+            found = figures(folder)
+        self.assertAlmostEqual(found["sink_margin_mv"], 40, places=3)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
