@@ -1,16 +1,22 @@
-# baylinkpostamp: tables, typical-corner benches, tests and sign-off
+# baylinkpostamp: tables, layout, typical-corner benches, tests and sign-off
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/postamp.toml
 BENCHES := ac eye hd3 psrr power startup fvf_loop cmfb_loop servo_loop noise op bias
+PACKAGES := numpy scipy gdstk
 
-.PHONY: all tables sizing typical test check signoff pending mirror-study crossed-study clean
+.PHONY: all deps tables sizing layout picture typical test check signoff pending mirror-study crossed-study clean
 
 all: typical
 
+# Python packages the scripts import, and patch for the sign-off's planted faults
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq --no-install-recommends patch; }
+
 # gm/ID tables from ngspice sweeps of the kit's devices (built, never committed)
-tables: build/sizing/nfet_01v8_tt.npz
+tables: deps build/sizing/nfet_01v8_tt.npz
 
 build/sizing/nfet_01v8_tt.npz: sizing/sweep.py sizing/kit.py
 	$(PYTHON) sizing/sweep.py
@@ -20,17 +26,33 @@ sizing: tables
 	$(PYTHON) sizing/bias.py
 	$(PYTHON) sizing/servo.py
 
+# unit cell: GDS from the script, signoff's extraction, fingers folded back into devices
+layout: deps build/extracted/postamp_cell.folded.spice
+
+build/gds/postamp_cell.gds: layout/postamp_cell.py layout/draw.py
+	$(PYTHON) layout/postamp_cell.py
+
+build/extracted/postamp_cell.spice: build/gds/postamp_cell.gds circuit/postamp_cell.spice circuit/postamp_cmfb.spice
+	$(SIGNOFF) extract signoff/postamp_cell.toml postamp_cell
+
+build/extracted/postamp_cell.folded.spice: build/extracted/postamp_cell.spice layout/fold.py
+	$(PYTHON) layout/fold.py $< $@
+
+# the committed picture of the layout (KLayout's Python)
+picture: build/gds/postamp_cell.gds
+	$${PYTHON_EXE:-python3} layout/picture.py build/gds/postamp_cell.gds doc/layout.png
+
 # main job: every bench at the typical corner, figures printed
-typical: sizing
+typical: sizing layout
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # measurement code and generated files
-test:
+test: deps
 	$(PYTHON) -m unittest discover -s tests
 	$(PYTHON) benches/stimulus.py --check
 
 # what CI runs: build, tests, the whole sign-off and the open items
-check: sizing test signoff pending
+check: sizing layout test signoff pending
 
 signoff:
 	@set -e; for config in signoff/*.toml; do \

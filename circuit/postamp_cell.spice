@@ -63,8 +63,8 @@ XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 XRS4 rs3 rs4 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 XRS5 rs4 yn vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
-XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=16 l=8 $ half of Cs, 530 fF in all, tuned for flatness at tt on the extracted cell
-XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=16 l=8 $ other half, turned so that each bottom plate loads one side
+XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=15 l=8 $ half of Cs, 530 fF in all, tuned for flatness at tt on the extracted cell
+XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=15 l=8 $ other half, turned so that each bottom plate loads one side
 
 * 1:2 mirror with cascodes biased from the input common mode, so VDS7 = VY
 XM7 dp xp s7 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM3

@@ -295,90 +295,136 @@ def row_reach(dummies=False):
     return snap(gate_side), snap(gate_side if dummies else GATE_END)
 
 
+class _Fingers:
+    """Shapes of one row of fingers.
+
+    A row is built with the gate bar on top, y from the diffusion's lower edge,
+    and mirrored about the diffusion's centre for a bar at the bottom.
+    """
+
+    def __init__(self, cell, y, finger_width, length, gate_side):
+        self.cell, self.y, self.finger_width, self.length = cell, y, finger_width, length
+        self.gate_side = gate_side
+        self.drawn = []
+
+        # columns: licon, li1, mcon and, on real fingers, met1
+        self.licons = cut_positions(DIFF_LICON_END, finger_width - DIFF_LICON_END, LICON, LICON_SPACE)
+        self.li_low = self.licons[0] - LI_LICON_END
+        self.li_high = self.licons[-1] + LICON + LI_LICON_END
+        # The met1 stays within the diffusion, because a strap that overshot it would come
+        # closer than the wide-metal spacing to a gate contact bar.
+        self.mcons = cut_positions(max(self.li_low, MET1_MCON_END),
+                                   min(self.li_high, finger_width - MET1_MCON_END), MCON, MCON_SPACE)
+        self.met1_low = min(self.mcons[0] - MET1_MCON_END, 0.0)
+        self.met1_high = max(self.mcons[-1] + MCON + MET1_MCON_END, finger_width)
+
+    def shape(self, layer, x0, ya, x1, yb, size=None):
+        if size is not None:
+            x1, yb = x0 + size, ya + size
+        if self.gate_side == "top":
+            ya, yb = self.y + ya, self.y + yb
+        else:
+            ya, yb = self.y + self.finger_width - yb, self.y + self.finger_width - ya
+        if size is None:
+            rect = box(self.cell, layer, x0, ya, x1, yb)
+        else:
+            rect = cut(self.cell, layer, x0, ya, size)
+        self.drawn.append(rect)
+        return rect
+
+    def column(self, center, far_end=None, met1=True, span=None):
+        """Contacts along the finger in li1; met1 over all of it, or over span (low, high) only."""
+        for licon_y in self.licons:
+            self.shape("licon", center - LICON / 2, licon_y, None, None, LICON)
+        self.shape("li1", center - LICON / 2, self.li_low if far_end is None else far_end,
+                   center + LICON / 2, self.li_high)
+        if not met1:
+            return None
+        low, high = (self.met1_low, self.met1_high) if span is None else span
+        mcons = self.mcons
+        if span is not None:
+            mcons = cut_positions(max(self.li_low, low + MET1_MCON_END),
+                                  min(self.li_high, high - MET1_MCON_END), MCON, MCON_SPACE)
+        for mcon_y in mcons:
+            self.shape("mcon", center - MCON / 2, mcon_y, None, None, MCON)
+        half = VIA1 / 2 + MET_VIA1_SIDE
+        return self.shape("met1", center - half, low, center + half, high)
+
+    def dummy(self, left):
+        """Own diffusion, gate contact on the far side, all in li1; returns the met1 pad."""
+        length, finger_width = self.length, self.finger_width
+        gate_x = left + DIFF_STRIP
+        self.shape("diff", left, 0, gate_x + length + DIFF_STRIP, finger_width)
+        bar_low, bar_high = -(GATE_BAR_SPACE + GATE_BAR), -GATE_BAR_SPACE
+        pad_width = max(length, LICON + 2 * POLY_LICON_SIDE)
+        center = gate_x + length / 2
+        self.shape("poly", gate_x, bar_high, gate_x + length, finger_width + GATE_END)
+        self.shape("poly", center - pad_width / 2, bar_low, center + pad_width / 2, bar_high)
+        licon_low = bar_low + POLY_LICON_END
+        self.shape("licon", center - LICON / 2, licon_low, None, None, LICON)
+        self.shape("npc", center - LICON / 2 - NPC_LICON, licon_low - NPC_LICON,
+                   center + LICON / 2 + NPC_LICON, licon_low + LICON + NPC_LICON)
+        sides = (left + DIFF_STRIP / 2, gate_x + length + DIFF_STRIP / 2)
+        for side in sides:
+            self.column(side, far_end=licon_low, met1=False)
+        self.shape("li1", sides[0] - LICON / 2, licon_low, sides[1] + LICON / 2, licon_low + LICON)
+        pad_mcons = cut_positions(sides[0] - LICON / 2, sides[1] + LICON / 2, MCON, MCON_SPACE)
+        for mcon_x in pad_mcons:
+            self.shape("mcon", mcon_x, licon_low, None, None, MCON)
+        return self.shape("met1", pad_mcons[0] - MET1_MCON_END, licon_low - MET1_MCON_END,
+                          pad_mcons[-1] + MCON + MET1_MCON_END, licon_low + LICON + MET1_MCON_END)
+
+    def implants(self, device, well):
+        """Implant, threshold and, for a pfet with well set, n-well over all diffusion drawn."""
+        polarity, low_vt = MOS_DEVICES[device]
+        diffusion = bounding((r for r in self.drawn if r.layer == "diff"), "diff")
+        implant = "nsdm" if polarity == "n" else "psdm"
+        self.drawn.append(box(self.cell, implant, *diffusion.grown(IMPLANT_ENCLOSURE).edges))
+        if low_vt:
+            self.drawn.append(box(self.cell, "lvtn", *diffusion.grown(LVTN_ENCLOSURE).edges))
+        nwell = None
+        if polarity == "p" and well:
+            nwell = box(self.cell, "nwell", *diffusion.grown(NWELL_ENCLOSURE).edges)
+            self.drawn.append(nwell)
+        return diffusion, nwell
+
+
+def _check_row(device, finger_width, gate_side):
+    if device not in MOS_DEVICES:
+        raise ValueError(f"unknown device {device!r}")
+    if finger_width < SMALLEST_STRAPPED_FINGER:
+        raise ValueError(f"{device} finger of {finger_width} um is too narrow for two straps")
+    if gate_side not in ("top", "bottom"):
+        raise ValueError(f"gate_side {gate_side!r}")
+
+
 def mos_row(cell, device, x, y, finger_width, length, fingers, dummies=False,
-            gate_side="top", strap_width=None, well=True):
+            gate_side="top", strap_width=None, well=True, half_columns=False):
     """A row of fingers sharing diffusion, S D S D ..., lower-left diffusion corner at (x, y).
 
     The gates are joined by a poly bar on gate_side ("top" or "bottom"), sources
     and drains by two straps on met2 across the fingers, the source strap on the
     far side from the gate bar. A dummy at each end is a finger on its own
     diffusion whose gate and both sides are joined in li1 on the far side from
-    the gate bar, to a met1 pad that the body net must reach.
+    the gate bar, to a met1 pad that the body net must reach. With half_columns
+    each column's met1 covers only its own strap, so that source and drain
+    columns face each other in li1 alone.
     """
-    polarity, low_vt = MOS_DEVICES[device]
-    if finger_width < SMALLEST_STRAPPED_FINGER:
-        raise ValueError(f"{device} finger of {finger_width} um is too narrow for two straps")
-    if gate_side not in ("top", "bottom"):
-        raise ValueError(f"gate_side {gate_side!r}")
+    _check_row(device, finger_width, gate_side)
     x, y, finger_width, length = snap(x), snap(y), snap(finger_width), snap(length)
     pitch = length + DIFF_STRIP
-    drawn = []
-
-    # The row is built with the gate bar on top, y from the diffusion's lower edge,
-    # and mirrored about the diffusion's centre for a bar at the bottom.
-    def shape(layer, x0, ya, x1, yb, size=None):
-        if size is not None:
-            x1, yb = x0 + size, ya + size
-        if gate_side == "top":
-            ya, yb = y + ya, y + yb
-        else:
-            ya, yb = y + finger_width - yb, y + finger_width - ya
-        if size is None:
-            rect = box(cell, layer, x0, ya, x1, yb)
-        else:
-            rect = cut(cell, layer, x0, ya, size)
-        drawn.append(rect)
-        return rect
-
-    # columns: licon, li1, mcon and, on real fingers, met1
-    licons = cut_positions(DIFF_LICON_END, finger_width - DIFF_LICON_END, LICON, LICON_SPACE)
-    li_low, li_high = licons[0] - LI_LICON_END, licons[-1] + LICON + LI_LICON_END
-    mcons = cut_positions(li_low, li_high, MCON, MCON_SPACE)
-    met1_low = min(mcons[0] - MET1_MCON_END, 0.0)
-    met1_high = max(mcons[-1] + MCON + MET1_MCON_END, finger_width)
-
-    def column(center, far_end=None, met1=True):
-        for licon_y in licons:
-            shape("licon", center - LICON / 2, licon_y, None, None, LICON)
-        shape("li1", center - LICON / 2, li_low if far_end is None else far_end, center + LICON / 2, li_high)
-        if not met1:
-            return None
-        for mcon_y in mcons:
-            shape("mcon", center - MCON / 2, mcon_y, None, None, MCON)
-        half = VIA1 / 2 + MET_VIA1_SIDE
-        return shape("met1", center - half, met1_low, center + half, met1_high)
-
-    # dummy: own diffusion, gate contact on the far side, all in li1
-    def dummy(left):
-        gate_x = left + DIFF_STRIP
-        shape("diff", left, 0, gate_x + length + DIFF_STRIP, finger_width)
-        bar_low, bar_high = -(GATE_BAR_SPACE + GATE_BAR), -GATE_BAR_SPACE
-        pad_width = max(length, LICON + 2 * POLY_LICON_SIDE)
-        center = gate_x + length / 2
-        shape("poly", gate_x, bar_high, gate_x + length, finger_width + GATE_END)
-        shape("poly", center - pad_width / 2, bar_low, center + pad_width / 2, bar_high)
-        licon_low = bar_low + POLY_LICON_END
-        shape("licon", center - LICON / 2, licon_low, None, None, LICON)
-        shape("npc", center - LICON / 2 - NPC_LICON, licon_low - NPC_LICON,
-              center + LICON / 2 + NPC_LICON, licon_low + LICON + NPC_LICON)
-        sides = (left + DIFF_STRIP / 2, gate_x + length + DIFF_STRIP / 2)
-        for side in sides:
-            column(side, far_end=licon_low, met1=False)
-        shape("li1", sides[0] - LICON / 2, licon_low, sides[1] + LICON / 2, licon_low + LICON)
-        pad_mcons = cut_positions(sides[0] - LICON / 2, sides[1] + LICON / 2, MCON, MCON_SPACE)
-        for mcon_x in pad_mcons:
-            shape("mcon", mcon_x, licon_low, None, None, MCON)
-        return shape("met1", pad_mcons[0] - MET1_MCON_END, licon_low - MET1_MCON_END,
-                     pad_mcons[-1] + MCON + MET1_MCON_END, licon_low + LICON + MET1_MCON_END)
+    painter = _Fingers(cell, y, finger_width, length, gate_side)
+    shape = painter.shape
+    met1_low, met1_high = painter.met1_low, painter.met1_high
 
     body = []
     start = x
     if dummies:
-        body.append(dummy(x))
+        body.append(painter.dummy(x))
         start = x + 2 * DIFF_STRIP + length + DIFF_SPACE
     stop = start + fingers * pitch + DIFF_STRIP
     if dummies:
-        body.append(dummy(stop + DIFF_SPACE))
+        body.append(painter.dummy(stop + DIFF_SPACE))
 
     # diffusion, gates and the gate bar
     shape("diff", start, 0, stop, finger_width)
@@ -403,10 +449,6 @@ def mos_row(cell, device, x, y, finger_width, length, fingers, dummies=False,
     gate = shape("met1", bar_mcons[0] - MET1_MCON_END, licon_low - MET1_MCON_END,
                  bar_mcons[-1] + MCON + MET1_MCON_END, licon_low + LICON + MET1_MCON_END)
 
-    # source and drain columns
-    centers = [start + DIFF_STRIP / 2 + i * pitch for i in range(fingers + 1)]
-    columns = [column(center) for center in centers]
-
     # straps on met2, source on the far side
     strap = snap_down((met1_high - met1_low - STRAP_SPACE) / 2)
     if strap_width is not None:
@@ -414,6 +456,13 @@ def mos_row(cell, device, x, y, finger_width, length, fingers, dummies=False,
     if strap < VIA1 + 2 * MET_VIA1_END:
         raise ValueError(f"straps of {strap} um hold no via1")
     half = VIA1 / 2 + MET_VIA1_SIDE
+
+    # source and drain columns
+    centers = [start + DIFF_STRIP / 2 + i * pitch for i in range(fingers + 1)]
+    spans = [(met1_low, met1_low + strap), (met1_high - strap, met1_high)]
+    columns = [painter.column(center, span=spans[i % 2] if half_columns else None)
+               for i, center in enumerate(centers)]
+
     straps = {}
     for name, strap_low in (("source", met1_low), ("drain", met1_high - strap)):
         vias = cut_positions(strap_low + MET_VIA1_END, strap_low + strap - MET_VIA1_END, VIA1, VIA1_SPACE)
@@ -423,19 +472,30 @@ def mos_row(cell, device, x, y, finger_width, length, fingers, dummies=False,
                     shape("via1", center - VIA1 / 2, via_y, None, None, VIA1)
         straps[name] = shape("met2", centers[0] - half, strap_low, centers[-1] + half, strap_low + strap)
 
-    # implants, threshold and well
-    diffusion = bounding((r for r in drawn if r.layer == "diff"), "diff")
-    implant = "nsdm" if polarity == "n" else "psdm"
-    drawn.append(box(cell, implant, *diffusion.grown(IMPLANT_ENCLOSURE).edges))
-    if low_vt:
-        drawn.append(box(cell, "lvtn", *diffusion.grown(LVTN_ENCLOSURE).edges))
-    nwell = None
-    if polarity == "p" and well:
-        nwell = box(cell, "nwell", *diffusion.grown(NWELL_ENCLOSURE).edges)
-        drawn.append(nwell)
-
+    diffusion, nwell = painter.implants(device, well)
     return Mos(device=device, drain=straps["drain"], source=straps["source"], gate=gate, gate_bar=gate_bar,
-               body=body, columns=columns, diffusion=diffusion, well=nwell, bounds=bounding(drawn))
+               body=body, columns=columns, diffusion=diffusion, well=nwell, bounds=bounding(painter.drawn))
+
+
+def dummy_finger(cell, device, x, y, finger_width, length, gate_side="top", well=True):
+    """A lone dummy as at the ends of a mos_row, lower-left diffusion corner at (x, y).
+
+    Its gate and both sides are joined in li1 on the far side from gate_side, to
+    a met1 pad that the body net must reach. Returns a Mos with only body,
+    diffusion, well and bounds set.
+    """
+    _check_row(device, finger_width, gate_side)
+    x, y, finger_width, length = snap(x), snap(y), snap(finger_width), snap(length)
+    painter = _Fingers(cell, y, finger_width, length, gate_side)
+    pad = painter.dummy(x)
+    diffusion, nwell = painter.implants(device, well)
+    return Mos(device=device, drain=None, source=None, gate=None, gate_bar=None, body=[pad],
+               diffusion=diffusion, well=nwell, bounds=bounding(painter.drawn))
+
+
+def dummy_width(length):
+    """Width of a lone dummy's diffusion."""
+    return snap(2 * DIFF_STRIP + length)
 
 
 # Taps
@@ -654,20 +714,23 @@ def res_high_po(cell, x, y, width, length, segments=1):
 
 @dataclass
 class Capacitor:
-    top: Rect                   # met2 reaching the top plate
-    bottom: Rect                # met2 reaching the bottom plate
+    top: Rect                   # met2 (or met3) reaching the top plate
+    bottom: Rect                # met2 (or met3) reaching the bottom plate
     top_plate: Rect             # met4
     bottom_plate: Rect          # met3
     bounds: Rect
 
 
-def mim_cap(cell, x, y, width, length):
+def mim_cap(cell, x, y, width, length, terminal="met2"):
     """A cap_mim_m3_1 of width x length with capm's lower-left corner at (x, y).
 
     The bottom plate reaches met2 through via2 on a met3 tab at the left; the top
     plate through a met4 tab at the right, down to a met3 island that keeps
-    CAPM_MET3_SPACE from the bottom plate.
+    CAPM_MET3_SPACE from the bottom plate. With terminal "met3" the vias to met2
+    are left out, and top and bottom are the island and the tab on met3.
     """
+    if terminal not in ("met2", "met3"):
+        raise ValueError(f"terminal {terminal!r}")
     x, y, width, length = snap(x), snap(y), snap(width), snap(length)
     capm = box(cell, "capm", x, y, x + width, y + length)
     plate = box(cell, "met3", *capm.grown(CAPM_MET3_ENCLOSURE).edges)
@@ -679,15 +742,17 @@ def mim_cap(cell, x, y, width, length):
     tab_right = x - CAPM_VIA2_SPACE
     tab = Rect("met3", tab_right - CAP_TAB, plate.y0, tab_right, plate.y1)
     box(cell, "met3", tab.x0, tab.y0, plate.x0, tab.y1)
-    pads = via_stack(cell, "met2", "met3", *tab.center, tab.width, tab.height)
-    bottom = pads["met2"]
+    if terminal == "met2":
+        bottom = via_stack(cell, "met2", "met3", *tab.center, tab.width, tab.height)["met2"]
+    else:
+        bottom = tab
 
     # top plate: met4 tab over to a met3 island
     island_left = plate.x1 + CAPM_MET3_SPACE
     island = Rect("met3", island_left, top_plate.y0, island_left + CAP_TAB, top_plate.y1)
     box(cell, "met4", top_plate.x1 - CAPM_MET4_INSET, top_plate.y0, island.x1, top_plate.y1)
-    pads = via_stack(cell, "met2", "met4", *island.center, island.width, island.height)
-    top = pads["met2"]
+    pads = via_stack(cell, terminal, "met4", *island.center, island.width, island.height)
+    top = pads[terminal]
 
     bounds = bounding([plate, bottom, top, pads["met3"], pads["met4"], tab])
     return Capacitor(top=top, bottom=bottom, top_plate=top_plate, bottom_plate=plate, bounds=bounds)
