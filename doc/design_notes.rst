@@ -39,10 +39,11 @@ CMFB pair without headroom on regular-VT loads
 ----------------------------------------------
 
 The CMFB amplifier's diode load is scaled from the output loads, so its output
-sits at their gate voltage. With pfet_01v8 loads (|VT| about 1.0 V, 1.3 V at
-ss_cold) that node falls to 0.3 to 0.45 V at ss_cold, below the drain voltage
-that the NMOS pair needs with its gates at 1.2 V. The loads, the CMFB diodes
-and the Ib sources are pfet_01v8_lvt, which puts the diode node near 1.0 V.
+sits at their gate voltage. With pfet_01v8 loads (a threshold of about -1.0 V, -1.3 V
+at ss_cold) that node falls to 0.3 to 0.45 V at ss_cold, below the drain voltage
+that the NMOS pair needs with its gates at 1.2 V. The loads and the CMFB diodes
+are pfet_01v8_lvt, which puts the diode node near 1.0 V. (The Ib sources were
+low-VT too; their upper half is now regular-VT, see Crossed corners.)
 
 Longer loads cost bandwidth
 ---------------------------
@@ -213,3 +214,246 @@ corners.
   fixed it.
 * A regular-VT PMOS mirror, tried for more room in that diode, would not run
   at ss_cold and was dropped.
+
+Crossed corners
+---------------
+
+The locked corners pair slow with 1.71 V and fast with 1.89 V. Runs at the
+crossings that the specification's ranges also allow (``study/crossed_corners.toml``,
+24 crossings of process, supply, temperature and the res/cap corners,
+schematic, no mismatch) found these failures on the first circuit (commit
+d995db6):
+
+* Gain 16.35 dB at ff, 1.71 V, 85 °C with res/cap low, and 15.99 dB at fs
+  (slow NMOS, fast PMOS) at the same supply and temperature.
+* Cell 2's M5B/M6B out of saturation at fs, 1.71 V, 85 °C (-33 mV at DC,
+  -63 mV under signal), and 28.5 mV under signal at ff, 1.71 V, 85 °C.
+* Cell 2's M3/M4 with 50 mV at DC and 2.75 mV under signal, and the CMFB tail
+  MC5 with 4 mV, at fs, 1.89 V, 85 °C; at ss, 1.71 V, 85 °C with res/cap low
+  the tail kept 2 mV and the common mode moved 25 mV.
+* 3.14 µA from the supply with en low at fs, 1.89 V, 85 °C (limit 1 µA).
+
+Every one of them sits at 85 °C, where the constant-gm reference runs 1.4 to
+1.5 times its typical current. Over all crossings the cell current spans
+345 to 750 µA (dev runs with signoff's ngspice settings), so every VDSAT and
+the Rd drop grow by that much at the hot corners.
+
+Gain against supply and temperature
+    Dev runs that split each cell's gain into the follower (Y over the
+    input) and the core (output over Y) showed three terms of similar size:
+    the loads' gds against RL/2, the upper Ib sources' output conductance at
+    X, and M1's gds times the X swing. The last two grow as M5B nears the
+    triode edge at 1.71 V. Halving RL and Rs at the same ratio alone did not
+    help (spread 1.54 dB before, 1.59 dB after, over 13 crossings), because
+    the X swing doubled with the signal current. It helped once X was lowered
+    and the sources had room, and the spread came down to about 1 dB.
+    Three other tries were dropped: the cascode gates driven from the inputs
+    lowered the gain by 0.1 to 0.2 dB, M1 at 0.5 µm cut the spread by only
+    0.02 dB for 16 % of a cell's bandwidth, and M3/M7 at 0.5 µm and 1.5 times
+    the width left 680 MHz at ss_hot.
+
+Headroom at the hot corners
+    M1 to M4 share a budget of about VT3 - VDSAT1 between them, set by where
+    Y sits. Wider followers (162 µm) lift Y, and a 1.5 times wider mirror at
+    0.35 µm lowers X. The CMFB pair is low-VT, which lifts its tail node by
+    about 150 mV; with its larger gm the CMFB loop fell to 36° at ff_cold,
+    and the Miller capacitor went from 410 to 600 fF.
+
+Supply current with en low
+    Wider low-VT Ib sources raised the en-low current at ff_hot to 1.53 µA
+    (locked-corner run). Pull-ups on the sink pins in the bias block did not
+    help, because the sources leak at VSG = 0. The leakage lifts X through
+    M1, and the mirror then draws the loads' leakage too. Keepers on X (a
+    weak NMOS from X to vss with its gate on the input common mode) stop
+    that second part, which brought ff_hot to 0.48 µA but left fs, 1.89 V,
+    85 °C at 1.65 µA from the sources alone. The fix that held is a
+    regular-VT upper half in the self-cascoded sources, which blocks the
+    low-VT lower half's leakage. Two variants of it failed first:
+
+    * A regular-VT lower half under a low-VT upper half inverts the
+      self-cascode (the upper half goes into triode), and the ib pin fell to
+      0.27 V, below the bias sink's compliance.
+    * A regular-VT upper half of the old width dropped the ib pin to 0.5 V
+      and left the sink's cascode 55 mV out of saturation at ss, 1.71 V,
+      85 °C with res/cap low. At 0.18 µm it kept the sink but cost 0.7 dB of
+      gain at the hot corners.
+
+    The lower half is now 300 µm of low-VT device in triode and the upper
+    half 315 µm of regular VT, which keeps the sink's cascode 50 mV above
+    VDSAT at the worst crossing and the en-low current at 15 nA at ff_hot.
+    Keepers of 0.5 by 20 µm and 1 by 20 µm stopped ngspice at the ff corners
+    on the models' parameter checks (Pclm and Eta0 not positive), so they
+    are 1 by 10 µm (4 µA at tt).
+
+Servo trim range
+    With RL halved, the trim current moves cell 1's outputs half as far.
+    The first full run of the corner fix (``signoff run`` on the work tree)
+    missed ``servo_range`` with 0.917 at ss_cold, sample 16. The servo's
+    Gm2 stage, its taps, cascodes and common-mode return were doubled with
+    its sink (100 µA), which keeps every ratio in the servo.
+
+Dev runs without signoff's settings
+    The first dev runs of this work had no ``.spiceinit``, so ngspice ran
+    without ``ngbehavior=hsa``. The ff crossings then stopped on a model
+    check of the servo's cascodes that signoff's runs pass. The dev runs
+    were repeated with signoff's settings; every figure below is from
+    signoff.
+
+After the fix (``make crossed-study`` on commit 5173806, schematic with
+the cell's final sizes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the 24 crossings
+   * - gain at 50 MHz
+     - 16.5 to 19.5 dB
+     - 17.29 dB (ff, 1.71 V, 85 °C, res/cap low) to 18.31 dB
+   * - bandwidth
+     - at least 500 MHz
+     - 751 MHz (sf, 1.71 V, 85 °C, res/cap high)
+   * - DC headroom, follower headroom, CMFB headroom
+     - 50, 100, 50 mV
+     - 156, 161, 103 mV
+   * - common mode
+     - at most 20 mV
+     - 13.4 mV (ss, 1.71 V, 85 °C, res/cap low)
+   * - FVF, CMFB and servo phase margins
+     - 45, 45, 60°
+     - 64.0°, 87.3°, 78.9°
+   * - servo tail headroom
+     - 50 mV
+     - 90 mV (sf, 1.71 V, -40 °C, res/cap low)
+
+Flatness is held at the typical process and passives only. At the tt
+crossings with res/cap high or low the schematic peaks by up to 1.8 dB,
+because Cs is tuned for the extracted cell and the Cs zero and the output
+pole part at the res/cap corners. The study prints that row as a stretch row.
+
+The fs crossing cannot be a sixth locked corner, so it was rerun once after
+the fix (commit 5173806, schematic, ``signoff sim study/crossed_corners.toml``
+with ``make crossed-study`` for ac and op, and hd3 and startup by name):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fs, 1.89 V, 85 °C, res/cap low
+     - fs, 1.71 V, 85 °C, res/cap low
+     - First circuit, 1.89 V
+   * - gain at 50 MHz
+     - 18.05 dB
+     - 17.44 dB
+     - 17.83 dB
+   * - cell 2's M1 to M4, least VDS - VDSAT at DC
+     - 169 mV
+     - 168 mV
+     - 50 mV
+   * - CMFB pair and tail, least VDS - VDSAT
+     - 113 mV
+     - 108 mV
+     - 4.1 mV
+   * - least VDS - VDSAT under signal
+     - 113 mV
+     - 110 mV
+     - 2.75 mV
+   * - HD3 at 300 mVppd
+     - -63.2 dBc
+     - -61.4 dBc
+     - -54.7 dBc
+   * - gain after start-up and en cycle
+     - 17.94 to 18.06 dB
+     - 17.31 to 17.41 dB
+     - 17.86 to 17.92 dB
+   * - supply current with en low
+     - 0.030 µA
+     - 0.029 µA
+     - 3.14 µA
+
+The other crossings (slow and cold at 1.89 V, the res/cap corners against
+each process, sf and fs at both ends of supply and temperature) met every row
+on the first circuit except ss, 1.71 V, 85 °C with res/cap low (CMFB tail
+2.1 mV, common mode 25 mV, 10.4 mV under signal) and the flatness at the tt
+res/cap corners, which the specification does not hold. After the fix every
+crossing meets every binding row that ``make crossed-study`` runs; ss, 1.71 V, 85 °C
+with res/cap low now keeps 103 mV in the CMFB and 13.4 mV of common-mode
+shift.
+
+Drawn cell
+----------
+
+``layout/postamp_cell.py`` draws the cell (102.4 µm by 124.4 µm, 12,751 µm²
+by signoff's lvs figure), and ``make layout`` extracts it with ``signoff
+extract`` and folds the fingers back into devices (``layout/fold.py``: 341
+fingers into 33 devices, every one of the 355 extracted capacitors kept).
+
+Wiring capacitance on the bandwidth
+    The first clean drawing gave 309 fF on outp and 670 MHz for one cell at
+    ss_hot (the drawing's own dev bench). Each finger's contact column ran
+    the full row height, so drain and source straps coupled over the whole
+    row. Columns cut to their own strap and narrower signal buses brought
+    outp to about 190 fF. With the final sizes (wider Ib sources on X) the
+    extraction has, in fF of every capacitor on the net:
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Net
+         - P
+         - N
+         - P against N
+       * - outp, outn
+         - 179.3
+         - 175.6
+         - +2.1 %
+       * - yp, yn
+         - 129.9
+         - 125.9
+         - +3.2 %
+       * - xp, xn
+         - 108.3
+         - 104.9
+         - +3.3 %
+       * - dp, dn
+         - 144.9
+         - 144.7
+         - +0.2 %
+
+    With these parasitics Cs of 2 × 16 by 8 µm peaked the extracted cell by
+    0.45 dB at tt, -40 °C, 1.89 V, close to the limit before the well
+    junction below is counted. Cs is 2 × 15 by 8 µm, which gives 0.07 to
+    0.19 dB over the 3 × 3 grid at tt and 534 MHz at ss_hot (signoff sim ac
+    on commit 7907918, extracted cell).
+
+Follower well junction on Y
+    Magic extracts only part of the p-well to deep n-well junction (36 fF
+    on yp) and no well diode. A one-off run added the kit's
+    ``diode_pw2dn`` on yp and yn with the area and edge of the two follower
+    islands of each side (258.6 µm², 99.4 µm, from the GDS), on top of the
+    folded extraction, at tt over 1.71/1.8/1.89 V and -40/27/85 °C (dev
+    ngspice runs with signoff's settings, commit 7907918). Flatness went
+    from 0.07 to 0.19 dB without the diodes to 0.13 to 0.29 dB with them
+    (worst at 27 °C, 1.89 V). The cascodes sit in islands of their own, so
+    their larger wells load dp and dn instead.
+
+Device lookup on the extracted cell
+    The fold keeps the first finger's drain, so a folded device can come
+    out turned (M4 folds as drain s4, source yn). ngspice then reports vds
+    with the other sign, which would have made ``mirror_vds`` read about
+    400 mV. The op and hd3 runner flips vds of turned devices and refuses
+    quantities whose meaning changes on a turned device.
+
+Run times
+---------
+
+The CPU budget of the plan asked for the longest run on the extracted cell
+and the time of CI. In the full ``signoff run signoff/postamp.toml`` of
+commit 5173806 on this machine (8 cores, ``-j 6``, with another simulation
+job beside it), the spec check took 1,027 s of wall time and about 5,800
+CPU-seconds (hd3 2,105, eye 1,195, op 1,084, startup 896), against 2,930 on
+the first circuit. The slowest single run was startup at ff_hot, 190 s,
+then startup at the other corners (173 to 180 s); each is under the
+5-minute limit. Run times come from the run folders' file times. The CI
+time of the clean-clone run is in the README.

@@ -44,7 +44,7 @@ in the design and the check that covers it. Rows are named as in
      - medium
      - Self-cascoded Ib sources, load gates and CMFB output referred to vdd,
        an RC filter on the bias sinks' gates, loads kept off the triode edge,
-       and the offset servo (case 12), since the conversion followed each
+       and the offset servo (case O1), since the conversion followed each
        sample's DC offset.
      - ``psrr`` with 20 samples at five corners; the run with mismatch on
        the mirror array alone is in the design notes
@@ -76,7 +76,7 @@ in the design and the check that covers it. Rows are named as in
      - medium
      - Every transient has a stated length (eye 150 ns, hd3 120 ns, startup
        48 µs and 104 µs, power 2 µs, op 400 µs for the offset servo).
-     - run times in the closing note of the issue
+     - run times in the design notes, under Run times
    * - 8
      - A PMOS CMFB pair has no room at a 1.2 V input.
      - medium
@@ -98,7 +98,92 @@ in the design and the check that covers it. Rows are named as in
      - low
      - Text corrected to 1/Rb.
      - none needed
+
+Second review: corners, layout and the extracted cell
+-----------------------------------------------------
+
+After the first circuit, the plan was read again for its corners, its layout
+and the extracted cell, by hand calculation and from the first circuit's
+sign-off records. Cases 16 and 17 were found by the crossed-corner runs
+rather than by the reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
    * - 12
+     - One device per finger in the extracted cell: the startup bench at
+       ff_hot took 11 min 32 s on a finger-split copy of the schematic
+       against 2 min 25 s.
+     - high
+     - The sign-off simulates the project's own netlist, signoff's
+       extraction with each device's fingers folded back into one
+       multi-finger device and every capacitor kept
+       (``layout/fold.py``, built by ``make layout``).
+     - tests/test_layout_fold.py; the run times in the design notes
+   * - 13
+     - Gain margin taken at the five corners only: 16.90 dB at tt, 85 °C,
+       1.71 V and 16.35 dB at ff, 85 °C, 1.71 V, because the loads and the
+       upper Ib sources sat near the triode edge at 1.71 V.
+     - medium
+     - RL and Rs at half the impedance and the same ratio, a lower X node
+       (wider, shorter mirror), wider followers, and Ib sources whose upper
+       half is regular-VT with a wide low-VT lower half. The gain now spans
+       about 1 dB over every crossing (design notes, Crossed corners).
+     - ``gain_range`` (1.71 and 1.89 V, -40 and 85 °C at every corner);
+       ``make crossed-study``
+   * - 14
+     - The followers' p-well to deep n-well junction on Y, about 116 fF a
+       side with M1 and M11 in one island, pulls the Cs zero down and adds
+       about 0.4 dB at 300 MHz.
+     - medium
+     - M11/M12 in islands of their own tied to dp/dn (C D A B B A D C), so
+       Y carries only the followers' islands; Cs tuned on the extracted
+       cell.
+     - one-off run with the kit's junction on yp and yn, flatness in the
+       design notes
+   * - 15
+     - A B B A groups mirrored about the axis let the outp bus cross the N
+       half, 10 to 15 fF more on outp than on outn.
+     - low
+     - Matched groups are common-centroid with mirrored trunks and buses cut
+       to their own straps.
+     - ``lvs``; outp and outn from the extraction within 5 % (design notes)
+   * - 16
+     - fs, 1.89 V, 85 °C, res and cap low: cell 2's M3/M4 kept 50 mV at DC
+       and 2.75 mV under signal, the CMFB tail 4 mV.
+     - medium
+     - Wider followers lift Y, a wider and shorter mirror lowers X, and a
+       low-VT CMFB pair lifts the tail.
+     - rerun at that crossing, figures in the design notes; ``gain_range``,
+       ``dc_headroom_low_supply``
+   * - 17
+     - ff, 1.71 V, 85 °C: cell 2's M5B/M6B kept 56 mV at DC and 28.5 mV
+       under signal.
+     - medium
+     - Lower X node and the regular-VT upper half of the Ib sources, which
+       sits well in saturation over a triode lower half.
+     - ``signal_headroom_low_supply`` and ``dc_headroom_low_supply`` (1.71 V
+       at the fast corners)
+
+Found while designing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
      - DC offset from mirror mismatch: a 60 µA error in cell 1 gives about
        135 mV at the output, against ±119 mV of signal at 30 mVppd in, and
        no row sees it.
@@ -108,6 +193,7 @@ in the design and the check that covers it. Rows are named as in
        resistors in the ratio N:1 under the mirror stay.
      - ``offset``, ``eye_about_zero``, ``hd3_mismatch``, each with 20
        samples at tt
+
 
 Offset servo
 ------------
