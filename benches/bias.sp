@@ -11,10 +11,12 @@ VRET vssb 0 0
 * gear integration, because the trapezoidal rule rings on the en edges and spoils the nA readings
 .options method=gear
 
-* block under test, each sink loaded by a diode like the cell's
+* block under test, the cell sinks loaded by a copy of the cell's reference diode, the servo sink by a diode
 XBIAS en ib1 ib2 ib3 vddb vssb postamp_bias
-XLD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XLD2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XLD1A p1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XLD1B d1 d1 p1 vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.35 nf=3 ad=6.09 as=6.09 pd=43.16 ps=43.16
+XLD2A p2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+XLD2B d2 d2 p2 vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.35 nf=3 ad=6.09 as=6.09 pd=43.16 ps=43.16
 XLD3 d3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 VIB1 d1 ib1 0
 VIB2 d2 ib2 0

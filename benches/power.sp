@@ -13,9 +13,10 @@ XLOAD outp outn vddl limiter
 .control
 set num_threads=1
 save vdd i(vdd)
-* 2 us: 0.5 us ramp, settled current averaged over the last microsecond
-tran 2n 2u
+* 10 us: 0.5 us ramp, settled current averaged over the last microsecond; the reference
+* takes several microseconds to settle at -40 C
+tran 2n 10u
 let drawn = -1e3 * v(vdd) * i(vdd)
-meas tran power_mw avg drawn from=1u to=2u
+meas tran power_mw avg drawn from=9u to=10u
 .endc
 .end

@@ -23,8 +23,13 @@ XCI int d1 sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4 $ 4.5 pF, loop crossover nea
 CPB d1 vss 40f $ estimate, MIM bottom plate on d1
 
 * Gm2, sinking the trim current from cell 1's outputs
-XM2I xi int ib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm/ID 22, 50 uA; low VGS keeps the tail node 0.26 V up at ss_cold, 2 um fingers to match XMTI
-XM2D xd d1 ib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ as XM2I
+* The gates are fed through matched RC filters. int and d1 differ by several mV per volt of
+* supply at 10 MHz, because only d1 is held to vdd by the mirror, and Gm2 would pass that
+* difference into midp/midn as supply noise.
+XRGI int gi vss sky130_fd_pr__res_high_po w=0.35 l=540 $ 500 kohm into Gm2's gates, pole near 1 MHz, far above the loop's 30 kHz
+XRGD d1 gd vss sky130_fd_pr__res_high_po w=0.35 l=540 $ as XRGI
+XM2I xi gi ib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm/ID 22, 50 uA; low VGS keeps the tail node 0.26 V up at ss_cold, 2 um fingers to match XMTI
+XM2D xd gd ib vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ as XM2I
 XMCI trimp vcn xi vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ W 4 for about 3 fF on midp, VDSAT 0.12 V at 50 uA
 XMCD trimn vcn xd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ as XMCI
 
@@ -38,8 +43,8 @@ XMSNC trimn vcp sn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2
 
 * bias from the taps
 * Two fingers of each Gm2 half are tapped off, so the taps sum to a fixed share of ib whatever the trim.
-XMTI tap int ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ two fingers of XM2I, 2.5 uA
-XMTD tap d1 ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ two fingers of XM2D, 2.5 uA
+XMTI tap gi ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ two fingers of XM2I, 2.5 uA
+XMTD tap gd ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=0.58 as=1.16 pd=4.58 ps=9.16 nf=2 $ two fingers of XM2D, 2.5 uA
 XMPB tap tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=2.32 as=4.64 pd=16.58 ps=33.16 nf=2 $ gm/ID 8, 5 uA
 XMPC vcn tap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-up for vcn, 0.6 uA at the triode edge at tt; vcn only has to follow ib
 XMCB vcn vcn cb vss sky130_fd_pr__nfet_01v8 w=0.5 l=11 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, VGS 0.34 V above XMCI at tt, which sets the VDS of Gm2

@@ -233,3 +233,77 @@ from ngspice runs on the project's decks.
      - Row on how far the trim pair is switched, at most 0.7 in every
        sample at tt and ss_cold.
      - ``servo_range``
+
+Corner fix
+----------
+
+The changes for the crossed corners (lower-impedance RL and Rs, a wider
+mirror and followers, self-cascoded Ib sources with a regular-VT upper half,
+a low-VT CMFB pair, keepers on X, en-low pull-ups on the sink pins and a
+doubled servo trim stage) were reviewed by a reviewer who had no part in
+them, with the specification, the plan, the earlier review and the diff of
+the netlists. Each case was shown with ngspice runs on the project's benches
+(schematic, fixed seeds) on the reviewed commit, 9d28745.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - Supply rejection in the worst of 20 samples fell from 39.1 dB to
+       36.7 dB (ss_cold, sample 14), and to 41.2 dB at tt without mismatch.
+       The servo's integrator output and its diode node differ by 7.9 mV per
+       volt of supply at 10 MHz, and the doubled trim pair passed that into
+       midp and midn.
+     - medium
+     - Matched RC filters (500 kΩ of narrow poly into the gate capacitance)
+       on the trim pair's gates. In the reviewer's trial: 62.8 dB at tt
+       without mismatch, 44.1 dB in the worst of 100 samples, servo margin
+       76.2°.
+     - ``psrr`` (20 samples, five corners); new row ``psrr_nominal``
+       (without mismatch, at least 50 dB); ``servo_pm``
+   * - C2
+     - The cell's wire-load estimates were removed before the drawn cell was
+       simulated: 17 MHz of bandwidth and 0.07 dB of flatness unaccounted
+       for at that commit.
+     - low
+     - The drawn cell and its folded extraction landed with the same
+       configuration, so every row is now judged with the extracted wiring.
+     - ``bandwidth``, ``flatness`` on the extracted cell
+   * - C3
+     - The bias bench loaded the sinks with a low-VT diode and swept from
+       0.5 V, while the sink pins now sit a regular-VT composite diode below
+       vdd: 0.52 V at ss_cold and 0.45 V at the coldest, slowest crossing.
+     - low
+     - The bench now loads the cell sinks with a copy of the cell's reference
+       diode. The sweep stays at 0.5 to 1.4 V, because a start at 0.4 V also
+       binds at ff_hot, where the pin sits far higher; the sink's cascode at
+       its real pin voltage is judged by its own row.
+     - ``sink_line``, ``sink_compliance``; ``sink_headroom`` (op, five
+       corners); sink margin in the crossed-corner study
+   * - C4
+     - The gain is not centred: 17.28 to 18.28 dB over the crossings, a
+       centre of 17.78 dB, 0.02 dB under the plan's 18 ± 0.7 dB.
+     - low
+     - None. The limits keep 0.78 dB on each side, and with like units the
+       next ratio that raises the gain by about 0.2 dB needs some 40 strips
+       or a higher impedance level, which brings back the loads' share.
+     - ``gain_range``; ``make crossed-study``
+   * - C5
+     - The power bench averaged 1 to 2 µs after its ramp, before the
+       reference settles at -40 °C (5.37 mW read, 8.97 mW settled); not
+       caused by the change, and the worst case at 85 °C did settle.
+     - low
+     - The bench runs 10 µs and averages the last microsecond.
+     - ``power``
+
+The reviewer also found sound: DC headroom at every corner and crossing,
+phase margins, HD3 (-54.5 dBc worst, about 10 dB worse than before because
+the signal current doubled against Ib), start-up at five corners and six
+crossings, the servo's recovery after an en cycle, the keepers' effect on
+start-up and offset, and the netlists' junction areas.
