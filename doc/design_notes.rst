@@ -292,6 +292,20 @@ Servo trim range
     Gm2 stage, its taps, cascodes and common-mode return were doubled with
     its sink (100 µA), which keeps every ratio in the servo.
 
+Supply rejection through the doubled trim stage
+    The full run on the drawn cell (commit 5173806) kept 37.2 dB in its
+    worst sample (ff_cold, sample 7), and the review of the change traced
+    the loss to the servo: its integrator output and diode node differ by a
+    few millivolts per volt of supply at 10 MHz, and the doubled trim pair
+    passed that into midp and midn. Matched 500 kΩ filters on the trim
+    pair's gates took supply rejection without mismatch from about 41 dB to
+    96 dB at tt (signoff sim psrr, extracted cell, commit df5c394).
+
+Power bench before the reference settles
+    The power bench averaged 1 to 2 µs after a 0.5 µs ramp, and at -40 °C
+    the reference was still settling (5.37 mW read against 8.97 mW
+    settled). It now runs 10 µs and averages the last microsecond.
+
 Dev runs without signoff's settings
     The first dev runs of this work had no ``.spiceinit``, so ngspice ran
     without ``ngbehavior=hsa``. The ff crossings then stopped on a model
