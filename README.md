@@ -11,7 +11,11 @@ resistor Rs with a peaking capacitor Cs, is mirrored 1:2 into a common-source
 stage with a centre-tapped load RL and continuous-time common-mode feedback
 (CMFB), as in the baseband amplifier of "64-QAM 60-GHz CMOS Transceivers for
 IEEE 802.11ad/ay" (Section III-C). The gain is set by a ratio of like
-resistors. A self-biased constant-gm reference with a start-up path feeds
+resistors, and RL and Rs are low enough (400 Ω a half and 500 Ω) that the
+loads' output resistance hardly moves it. The Ib sources are self-cascoded,
+a wide low-VT lower half in triode under a regular-VT upper half, so that
+the X nodes keep their room at 1.71 V and 85 °C and the sources do not leak
+with en low. A self-biased constant-gm reference with a start-up path feeds
 both cells, so gain and bandwidth hold over temperature and supply. Because
 the path is DC-coupled, a slow offset servo senses the final outputs and trims
 cell 1's outputs, which takes the mirrors' offset out of the eye.
@@ -27,64 +31,93 @@ cell 1's outputs, which takes the mirrors' offset out of the eye.
 
 ## Results
 
-The table is the specification table of the CI run of commit f714f2b on
-2026-12-19 (`.ci/run` on a clean clone, `signoff run signoff/postamp.toml`,
-verdict SIGNOFF OPEN, 7 min 42 s on 8 cores). Every row is judged on the
-schematic, because no layout is drawn yet, and the rows marked extracted in the
-specification will be judged again on the drawn cell. The model row has no
-figure because the model is not built; `signoff/pending` lists it with every
-other open item.
+The table is the specification table of the CI run of commit abcced8 on
+2026-12-20 (`.ci/run` on a clean clone, 15 min 46 s on 8 cores). Both
+positions of the unit cell are the drawn cell's extraction (signoff's
+extraction with its fingers folded back into devices), and the bias block and
+the offset servo are schematic. signoff prints these rows as "met on the
+schematic", because two of the three blocks are not drawn; the Netlist column
+says which netlist each figure comes from. For a row with two bounds the
+figure is the worst one against the bound that binds. The verdict of
+`signoff/postamp.toml` is SIGNOFF OPEN, because the model row has no figure
+yet, and that of `signoff/postamp_cell.toml` is SIGNOFF PASS.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| differential gain at 50 MHz, input pins to output pins, extracted cell | at least 16.5, at most 19.5 | 17.137 | dB | ss_hot | met on the schematic |
-| -3 dB bandwidth, extracted cell | at least 500 | 902.08 | MHz | ss_hot | met on the schematic |
-| largest deviation of the gain from its 50 MHz value between 1 and 300 MHz, extracted cell | at least 0, at most 0.5 | 0.06794 | dB | tt temp=-40 vdd=1.71 | met on the schematic |
-| third harmonic at 300 mVppd differential output and 100 MHz | at most -40 | -64.3 | dBc | ff_hot | met on the schematic |
-| supply to differential output rejection at 10 MHz, output-referred, every sample of fixed-seed mismatch | at least 35 | 39.083 | dB | ff_hot sample 7 | met on the schematic |
-| supply power, taken from a settled transient | at least 0, at most 18 | 12.889 | mW | tt temp=85 vdd=1.89 | met on the schematic |
-| gain of the Verilog-A model less that of the extracted transistors, at 100 MHz | at least -0.5, at most 0.5 |  | dB |  | not measured |
-| vertical eye opening for a 30 mVppd, 1 Gb/s PRBS7 from the 100 ohm source | at least 150 | 227.29 | mV | tt | met on the schematic |
-| transient gain on the settled bits of the 1 Gb/s PRBS7 | at least 16.5, at most 19.5 | 17.1 | dB | ss_hot | met on the schematic |
-| phase margin of the flipped-voltage-follower loops, differential and common mode, both cells | at least 45 | 60.238 | deg | ss_cold | met on the schematic |
-| phase margin of the common-mode feedback loops of both cells | at least 45 | 64.361 | deg | ff_cold | met on the schematic |
-| gain after a supply ramp from 0 V with every node at 0 V, and again after en is cycled | at least 16.5, at most 19.5 | 17.04 | dB | ss_hot | met on the schematic |
-| input-referred noise of the amplifier alone at 10 MHz, from .noise | at most 6 | 13.945 | nV/rtHz | tt | missed on the schematic (stretch) |
-| least VDS - VDSAT of the signal-path devices of both cells at the operating point | at least 50 | 119.59 | mV | ff_hot | met on the schematic |
-| least VDS - VDSAT of cell 2's M1 to M4 at the operating point | at least 100 | 119.59 | mV | ff_hot | met on the schematic |
-| least VDS - VDSAT of the CMFB pair and tail in both cells | at least 50 | 62.11 | mV | ff_hot | met on the schematic |
-| largest VDS7 - VDS3 (and VDS8 - VDS4) in both cells | at most 20 | 2.89 | mV | ss_hot | met on the schematic |
-| largest output common mode less input common mode of a cell | at most 20 | 12.93 | mV | ss_cold | met on the schematic |
-| least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd | at least 50 | 73.66 | mV | ff_hot | met on the schematic |
-| output swing of the hd3 bench, which the HD3 row is taken at | at least 285, at most 315 | 300.4 | mVppd | ff_hot | met on the schematic |
-| reference current after each start-up event against its value at the end of the run | at most 5 | 0.11984 | % | ss_cold | met on the schematic |
-| start-up path current once running, as a share of the reference current | at most 1 | 1.8228e-05 | % | ff_hot | met on the schematic |
-| supply current with en low | at most 1 | 0.95272 | uA | ff_hot | met on the schematic |
-| the two cell sinks against each other | at most 1 | 7.4583e-11 | % | tt | met on the schematic |
-| sink current change from 1.71 to 1.89 V | at most 2 | 0.65451 | % | ss_cold | met on the schematic |
-| sink current change over 0.5 to 1.4 V on its pin | at most 1 | 0.36655 | % | ff_cold | met on the schematic |
-| phase margin of the offset servo loop, broken at the gates of its sense pair | at least 60 | 78.389 | deg | ff_cold | met on the schematic |
-| low-frequency -3 dB corner of the gain that the offset servo sets | at most 50 | 32.423 | kHz | ff_cold | met on the schematic |
-| VDS - VDSAT of the servo's tail sink at the operating point | at least 50 | 162.82 | mV | ss_cold | met on the schematic |
-| how far the servo's trim pair is switched, (I1 - I2) / (I1 + I2), every sample of fixed-seed mismatch | at most 0.7 | 0.581 |  | ss_cold sample 6 | met on the schematic |
-| differential output offset, every sample of fixed-seed mismatch | at most 5 | 1.21 | mV | tt sample 12 | met on the schematic |
-| vertical eye opening about 0 V, every sample of fixed-seed mismatch | at least 150 | 220 | mV | tt sample 6 | met on the schematic |
-| third harmonic at 300 mVppd and 100 MHz, every sample of fixed-seed mismatch | at most -40 | -66.32 | dBc | tt sample 10 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| differential gain at 50 MHz, input pins to output pins | at least 16.5 (17.72 to 18.10) | 17.72 | dB | ff_hot | extracted cell | met |
+| -3 dB bandwidth | at least 500 | 534.8 | MHz | ss_hot | extracted cell | met |
+| largest deviation of the gain from its 50 MHz value between 1 and 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.185 | dB | tt, -40 °C, 1.89 V | extracted cell | met |
+| third harmonic at 300 mVppd differential output and 100 MHz | at most -40 | -53.05 | dBc | ss_cold | extracted cell | met |
+| supply to differential output rejection at 10 MHz, every sample of fixed-seed mismatch | at least 35 | 42.06 | dB | ff_hot sample 14 | extracted cell | met |
+| supply power, tt over 3 supplies and 3 temperatures | at most 18 | 13.95 | mW | tt, 85 °C, 1.89 V | extracted cell | met |
+| gain of the Verilog-A model less that of the extracted transistors, at 100 MHz | -0.5 to 0.5 | | dB | | | not measured (no model yet) |
+| vertical eye opening, 30 mVppd 1 Gb/s PRBS7 from the 100 Ω source | at least 150 | 235.5 | mV | tt | extracted cell | met |
+| transient gain on the settled bits of the PRBS7 | at least 16.5 (17.52 to 18.12) | 17.52 | dB | ss_hot | extracted cell | met |
+| phase margin of the FVF loops, differential and common mode, both cells | at least 45 | 68.8 | deg | ss_cold | extracted cell | met |
+| phase margin of the CMFB loops of both cells | at least 45 | 83.1 | deg | ff_cold | extracted cell | met |
+| gain after a supply ramp from 0 V and after an en cycle | at least 16.5 (17.50 to 18.15) | 17.50 | dB | ff_hot | extracted cell | met |
+| input-referred noise of the amplifier alone at 10 MHz (stretch) | at most 6 | 9.38 | nV/√Hz | tt | extracted cell | missed (stretch, gates nothing) |
+| least VDS - VDSAT of the signal-path devices at the operating point | at least 50 | 229.5 | mV | ff_hot | extracted cell | met |
+| least VDS - VDSAT of cell 2's M1 to M4 | at least 100 | 229.8 | mV | ff_hot | extracted cell | met |
+| least VDS - VDSAT of the CMFB pair and tail | at least 50 | 180.8 | mV | ff_hot | extracted cell | met |
+| largest VDS7 - VDS3 (and VDS8 - VDS4) | at most 20 | 4.85 | mV | ff_hot | extracted cell | met |
+| largest output common mode less input common mode of a cell | at most 20 | 7.04 | mV | ss_cold | extracted cell | met |
+| least VDS - VDSAT of the cell sinks' cascodes | at least 50 | 233.6 | mV | ss_hot | extracted cell | met |
+| supply rejection at 10 MHz without mismatch | at least 50 | 66.0 | dB | ff_cold | extracted cell | met |
+| gain at 1.71 and 1.89 V and -40 and 85 °C at every corner | at least 16.5 (17.25 to 18.22) | 17.25 | dB | ff_cold, 85 °C, 1.71 V | extracted cell | met |
+| least VDS - VDSAT of the signal path at 1.71 V, fast corners | at least 50 | 228.8 | mV | ff_hot, 1.71 V | extracted cell | met |
+| least VDS - VDSAT of the signal path under signal at 1.71 V, fast corners | at least 50 | 162.0 | mV | ff_hot, 1.71 V | extracted cell | met |
+| least VDS - VDSAT of the signal path over 10 periods at 300 mVppd | at least 50 | 173.9 | mV | ff_hot | extracted cell | met |
+| output swing of the hd3 bench | 285 to 315 | 299.5 | mVppd | ss_hot | extracted cell | met |
+| reference current after each start-up event against its final value | at most 5 | 0.107 | % | ss_cold | extracted cell | met |
+| start-up path current once running, share of the reference | at most 1 | 1.8e-05 | % | ff_hot | extracted cell | met |
+| supply current with en low | at most 1 | 0.0146 | µA | ff_hot | extracted cell | met |
+| the two cell sinks against each other | at most 1 | 7e-12 | % | ss_hot | schematic (bias block) | met |
+| sink current change from 1.71 to 1.89 V | at most 2 | 0.669 | % | ss_cold | schematic (bias block) | met |
+| sink current change over 0.5 to 1.4 V on its pin | at most 1 | 0.367 | % | ff_cold | schematic (bias block) | met |
+| phase margin of the offset servo loop | at least 60 | 76.2 | deg | ff_cold | extracted cell | met |
+| low-frequency -3 dB corner set by the offset servo | at most 50 | 32.8 | kHz | ff_cold | extracted cell | met |
+| VDS - VDSAT of the servo's tail sink | at least 50 | 161 | mV | ss_cold | extracted cell | met |
+| how far the servo's trim pair is switched, every mismatch sample | at most 0.7 | 0.559 | | ss_cold sample 13 | extracted cell | met |
+| differential output offset, every mismatch sample | at most 5 | 1.50 | mV | tt sample 15 | extracted cell | met |
+| vertical eye opening about 0 V, every mismatch sample | at least 150 | 212.2 | mV | tt sample 13 | extracted cell | met |
+| third harmonic at 300 mVppd, every mismatch sample | at most -40 | -52.33 | dBc | tt sample 13 | extracted cell | met |
+| gain of one cell at 50 MHz into cell 2's input (`signoff/postamp_cell.toml`, tt, ss_hot, ff_cold) | 8.25 to 9.75 | 8.84 | dB | ss_hot | extracted cell, schematic bias | met |
+
+The same run found zero DRC errors in KLayout's and Magic's decks and an LVS
+match for the drawn cell, and caught both planted faults (the mirror slip
+by the gain row, the layout slip by LVS). `signoff/pending` lists what is
+still open.
+
+## Layout
+
+![unit cell](doc/layout.png)
+
+The unit cell is 102.4 µm by 124.4 µm (12,751 µm²). `layout/postamp_cell.py`
+draws it with gdstk, and `layout/picture.py` made the picture from that GDS
+(`make picture`). From bottom to top: the mirror array and its source
+resistors, the followers and cascodes in isolated p-wells of one deep
+n-well, the RL/Rs array under the two Cs halves and the CMFB Miller
+capacitor, and the PMOS sources, loads and CMFB diodes under the vdd rail.
 
 ## Commands
 
-The main job runs every bench at the typical corner and prints its figures:
+The main job installs the Python packages it imports, builds the gm/ID tables
+and the drawn cell's folded extraction, and runs every bench at the typical
+corner, printing its figures:
 
     make typical
 
-The tests are what CI runs (`.ci/run` installs the packages first): the
-measurement-code tests, then the whole sign-off on each configuration in
-`signoff/`, then the list of open items:
+The tests are what CI runs: the same set-up, the measurement-code tests, the
+whole sign-off on each configuration in `signoff/`, and the list of open
+items:
 
     make check
 
-The project needs the sign-off command `signoff` on the PATH, ngspice 45, the
-SKY130 PDK under `$PDK_ROOT`, and Python 3 with numpy and scipy.
+The project needs the sign-off command `signoff` on the PATH, ngspice 45,
+Magic, netgen and KLayout (which the sign-off runs), the SKY130 PDK under
+`$PDK_ROOT`, and Python 3; both commands install numpy, scipy and gdstk with
+pip, and `patch` where it is missing.
 `signoff` judges every row of the specification on the benches of this
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -104,10 +137,11 @@ project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | Path | Contents |
 |---|---|
 | `circuit/` | the netlists: `postamp.spice` (top level), `postamp_cell.spice`, `postamp_cmfb.spice`, `postamp_bias.spice`, `postamp_servo.spice` |
-| `benches/` | ngspice decks, their post-processing, the front-end source and limiting-stage load (`lane.spice`), and the loop-gain command bench |
-| `measure/` | measurement code: wave files, eye, harmonics, loop gain, netlist probe |
+| `benches/` | ngspice decks, their post-processing, the front-end source and limiting-stage load (`lane.spice`), the loop-gain command bench, and the runner of the op and hd3 decks on the extracted cell |
+| `measure/` | measurement code: wave files, eye, harmonics, loop gain, netlist probe, device lookup by terminal nets |
+| `layout/` | the drawing library (`draw.py`), the unit cell's layout script, the fold of its extraction, and the picture script |
 | `sizing/` | gm/ID tables built from ngspice sweeps (into `build/sizing`), and the sizing of each block |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `study/` | a configuration for studies that CI does not run (`make mirror-study`) |
-| `tests/` | tests of the measurement code, their cases, and the planted fault |
-| `doc/` | design notes and the design review |
+| `signoff/` | the sign-off configurations (`postamp.toml` for every row, `postamp_cell.toml` for the drawn cell), the locked limits and the open items |
+| `study/` | configurations for studies that CI does not run (`make mirror-study`, `make crossed-study` for 24 crossed corners) |
+| `tests/` | tests of the measurement code and the fold, their cases, and the planted faults |
+| `doc/` | design notes, the design review and the layout picture |
