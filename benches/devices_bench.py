@@ -49,9 +49,9 @@ def main(arguments=None):
 
 def run(name):
     bench = BENCHES[name]
-    folder = Path(_environment("SIGNOFF_DIR")).resolve()
-    header = Path(_environment("SIGNOFF_HEADER")).resolve()
-    netlist_path = Path(_environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(spice.environment("SIGNOFF_DIR")).resolve()
+    header = Path(spice.environment("SIGNOFF_HEADER")).resolve()
+    netlist_path = Path(spice.environment("SIGNOFF_NETLIST")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     deck_text = bench.deck.read_text()
@@ -141,13 +141,6 @@ def _anchored(lines, folder):
             raise ValueError(f"{line.strip()}: no {path}")
         kept.append(f"{match[1]}{match[2]}{path}{match[2]}{match[4]}")
     return kept
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ValueError(f"${name} is not set")
-    return value
 
 
 if __name__ == "__main__":

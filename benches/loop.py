@@ -65,9 +65,9 @@ def main(arguments=None):
 
 def run(name, top_path, harness_path):
     """Probe, simulate and measure every position; return ({loop name: Margin}, [failures])."""
-    folder = Path(_environment("SIGNOFF_DIR"))
-    header = Path(_environment("SIGNOFF_HEADER")).resolve()
-    netlist_path = Path(_environment("SIGNOFF_NETLIST")).resolve()
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    header = Path(spice.environment("SIGNOFF_HEADER")).resolve()
+    netlist_path = Path(spice.environment("SIGNOFF_NETLIST")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     chosen = LOOPS[name]
     cell, nets, modes = chosen.cell, chosen.nets, chosen.modes
@@ -167,13 +167,6 @@ def _number(word):
         return float(word)
     except ValueError:
         return None
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ValueError(f"${name} is not set")
-    return value
 
 
 if __name__ == "__main__":

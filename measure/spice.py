@@ -1,5 +1,6 @@
 """Batch ngspice runs whose log is checked for errors."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -14,6 +15,14 @@ ERROR_LINE = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def environment(name):
+    """A variable that signoff sets for a command bench; a missing one is an error."""
+    value = os.environ.get(name)
+    if not value:
+        raise ValueError(f"${name} is not set")
+    return value
 
 
 def log_errors(text):
