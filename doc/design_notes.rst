@@ -463,11 +463,10 @@ Run times
 ---------
 
 The CPU budget of the plan asked for the longest run on the extracted cell
-and the time of CI. In the full ``signoff run signoff/postamp.toml`` of
-commit 5173806 on this machine (8 cores, ``-j 6``, with another simulation
-job beside it), the spec check took 1,027 s of wall time and about 5,800
-CPU-seconds (hd3 2,105, eye 1,195, op 1,084, startup 896), against 2,930 on
-the first circuit. The slowest single run was startup at ff_hot, 190 s,
-then startup at the other corners (173 to 180 s); each is under the
-5-minute limit. Run times come from the run folders' file times. The CI
-time of the clean-clone run is in the README.
+and the time of CI. In the CI run of commit abcced8 (``.ci/run`` on a clean
+clone, 8 cores) the whole of CI took 15 min 46 s, of which the spec check of
+``signoff/postamp.toml`` took 820 s of wall time and about 6,300
+CPU-seconds (hd3 2,037, op 1,336, eye 1,314, startup 951), against 2,930 on
+the first circuit. The slowest single run was startup at ff_hot, 198 s, and
+the startup runs at the other corners took 186 to 191 s; each is under the
+5-minute limit. Run times come from the run folders' file times.
