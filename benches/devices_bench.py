@@ -30,7 +30,6 @@ BENCHES = {
     "op": Bench(ROOT / "benches" / "op.sp", ROOT / "benches" / "op_post.py"),
     "hd3": Bench(ROOT / "benches" / "hd3.sp", ROOT / "benches" / "hd3_post.py"),
 }
-INCLUDE = re.compile(r"(?i)^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\s\"']+)\2(.*)$")
 ECHOED = re.compile(r"(?im)^\s*echo\s+[\"']?(\w+)\s*=")
 WRDATA = re.compile(r"(?im)^\s*wrdata\s+(\S+)")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -68,7 +67,8 @@ def run(name):
     defined = set(probe.subckt_names(netlist))
     top = "".join(probe.subckt_text(top_text, other) for other in probe.subckt_names(top_text) if other not in defined)
     title, *body = deck_text.splitlines()
-    body = devices.renamed_vectors("\n".join(_anchored(body, bench.deck.parent)), maps)
+    body = spice.anchored_includes("\n".join(body), [bench.deck.parent], leave_out=[TOP_PATH])
+    body = devices.renamed_vectors(body, maps)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist_path}"', top + body, ""]))
 
@@ -124,23 +124,6 @@ def device_matches(deck_text, top_text, schematic, netlist):
                 found[cell] = devices.match_devices(schematic, netlist, cell)
             matches[instance] = found[cell]
     return matches
-
-
-def _anchored(lines, folder):
-    """lines with each relative include made absolute from folder, and the deck's own top level left out."""
-    kept = []
-    for line in lines:
-        match = INCLUDE.match(line)
-        if not match or Path(match[3]).is_absolute():
-            kept.append(line)
-            continue
-        path = (folder / match[3]).resolve()
-        if path == TOP_PATH.resolve():
-            continue
-        if not path.is_file():
-            raise ValueError(f"{line.strip()}: no {path}")
-        kept.append(f"{match[1]}{match[2]}{path}{match[2]}{match[4]}")
-    return kept
 
 
 if __name__ == "__main__":

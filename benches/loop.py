@@ -90,7 +90,7 @@ def run(name, top_path, harness_path):
     helpers = "".join(probe.subckt_text(top_text, other) for other in probe.subckt_names(top_text)
                       if other not in defined and other != TOP)
     dut, harness = _harness(harness_path)
-    harness = _anchored_includes(harness, [harness_path.resolve().parent, Path.cwd(), ROOT])
+    harness = spice.anchored_includes(harness, [harness_path.resolve().parent, Path.cwd(), ROOT])
 
     margins, failures = {}, []
     for number, instance in enumerate(positions, start=1):
@@ -143,23 +143,6 @@ def _harness(path):
     if len(calls) != 1 or not calls[0].startswith("x"):
         raise ValueError(f"{path}: needs exactly one X instance of {{TOP}}, has {', '.join(calls) or 'none'}")
     return calls[0], text
-
-
-def _anchored_includes(text, folders):
-    """The text with each relative .include or .lib path made absolute, from the first folder that holds it.
-
-    The deck runs in $SIGNOFF_DIR, where a path relative to the harness would not resolve.
-    """
-    def anchored(match):
-        quote, name = match[2] or "", match[3]
-        if Path(name).is_absolute():
-            return match[0]
-        for folder in folders:
-            if (folder / name).is_file():
-                return f"{match[1]}{quote}{folder / name}{quote}"
-        return match[0]
-
-    return re.sub(r"(?im)^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\s\"']+)\2", anchored, text)
 
 
 def _number(word):

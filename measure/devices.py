@@ -9,7 +9,8 @@ import numpy as np
 from measure import probe
 from measure.probe import NetlistError
 
-VECTOR = re.compile(r"^@m\.(?P<path>[\w.]+)\.m(?P<model>sky130_fd_pr__\w+)\[(?P<quantity>\w+)\]$")
+VECTOR_TEXT = r"@m\.(?P<path>[\w.]+)\.m(?P<model>sky130_fd_pr__\w+)\[(?P<quantity>\w+)\]"
+VECTOR = re.compile(f"^{VECTOR_TEXT}$")
 
 
 def by_device(waves):
@@ -40,7 +41,7 @@ def headroom(devices, paths):
 
 # Devices by their terminal nets
 
-DEVICE_VECTOR = re.compile(r"@m\.(?P<path>[\w.]+)\.m(?P<model>sky130_fd_pr__\w+)\[(?P<quantity>\w+)\]", re.IGNORECASE)
+DEVICE_VECTOR = re.compile(VECTOR_TEXT, re.IGNORECASE)
 INCLUDE = re.compile(r"(?im)^[ \t]*\.inc(?:lude)?[ \t]+([\"']?)([^\s\"']+)\1[ \t]*$")
 KIT_DEVICE = "sky130_fd_pr__"
 # On a card with drain and source exchanged, ngspice reports vds negated, these quantities

@@ -17,6 +17,30 @@ class SimulationError(RuntimeError):
     pass
 
 
+INCLUDE_CARD = re.compile(r"(?im)^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\s\"']+)\2(.*)$")
+
+
+def anchored_includes(text, folders, leave_out=()):
+    """text with each relative .include or .lib path made absolute, from the first folder that holds it.
+
+    A deck run in $SIGNOFF_DIR could not resolve a path relative to its own folder. Includes
+    of the files in leave_out are dropped; one that no folder holds is an error.
+    """
+    dropped = {Path(path).resolve() for path in leave_out}
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE_CARD.match(line)
+        if not match or Path(match[3]).is_absolute():
+            lines.append(line)
+            continue
+        found = next((Path(folder, match[3]).resolve() for folder in folders if Path(folder, match[3]).is_file()), None)
+        if found is None:
+            raise ValueError(f"{line.strip()}: no such file in {', '.join(str(folder) for folder in folders)}")
+        if found not in dropped:
+            lines.append(f"{match[1]}{match[2]}{found}{match[2]}{match[4]}")
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def environment(name):
     """A variable that signoff sets for a command bench; a missing one is an error."""
     value = os.environ.get(name)

@@ -29,6 +29,22 @@ class NgspiceTest(unittest.TestCase):
         self.assertEqual(spice.log_errors(log), ["Error: no such vector v(x)", "Transient op started"])
         self.assertEqual(spice.log_errors("error_count = 0\nNo. of Data Rows : 5\n"), [])
 
+    def test_anchored_includes(self):
+        with tempfile.TemporaryDirectory() as first, tempfile.TemporaryDirectory() as second:
+            Path(second, "lane.spice").write_text("* lane\n")
+            Path(first, "lane.spice").write_text("* nearer lane\n")
+            Path(second, "top.spice").write_text("* top\n")
+            text = "* deck\n.include lane.spice\n.inc 'top.spice'\n.include /abs/kit.lib tt\nr1 a 0 1k\n"
+            found = spice.anchored_includes(text, [first, second])
+            self.assertIn(f".include {Path(first, 'lane.spice').resolve()}\n", found)
+            self.assertIn(f".inc '{Path(second, 'top.spice').resolve()}'\n", found)
+            self.assertIn(".include /abs/kit.lib tt\n", found)
+            dropped = spice.anchored_includes(text, [second, first], leave_out=[Path(second, "top.spice")])
+            self.assertIn(str(Path(second, "lane.spice").resolve()), dropped)
+            self.assertNotIn("top.spice", dropped)
+            with self.assertRaises(ValueError):
+                spice.anchored_includes(".include missing.spice\n", [first, second])
+
 
 if __name__ == "__main__":
     unittest.main()
