@@ -25,11 +25,6 @@ XM2 xn inn yn yn sky130_fd_pr__nfet_01v8 w=162 l=0.35 nf=12 ad=23.49 as=27.4 pd=
 XM3 yp xp s3 vss sky130_fd_pr__nfet_01v8 w=72 l=0.35 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ gm/ID 12.9, 0.5 mA; short and wide for a low VGS at X, which leaves the sources room at 1.71 V
 XM4 yn xn s4 vss sky130_fd_pr__nfet_01v8 w=72 l=0.35 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ as XM3
 
-* X keepers: with en low, leakage into X would lift it until the mirror drew the loads'
-* leakage too. A weak pull-down from the input common mode holds X low.
-XMK1 xp cmi vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 uA at tt, 0.8 % of Ib; longer devices fail the model checks at ff
-XMK2 xn cmi vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMK1
-
 * source resistors in the ratio N:1, 0.1 V drop; they cut the mirror's offset by 1 + gm*Rd
 * Each is a 2 x 2 array of units, because a lone unit mismatches by about 1 %.
 XRD3A s3 rd3 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 $ unit

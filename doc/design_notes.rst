@@ -283,7 +283,14 @@ Supply current with en low
     VDSAT at the worst crossing and the en-low current at 15 nA at ff_hot.
     Keepers of 0.5 by 20 µm and 1 by 20 µm stopped ngspice at the ff corners
     on the models' parameter checks (Pclm and Eta0 not positive), so they
-    are 1 by 10 µm (4 µA at tt).
+    were drawn at 1 by 10 µm (4 µA at tt). Once the regular-VT upper half
+    blocked the leakage at its cause, the keepers were no longer needed:
+    without them the en-low current is 0.027 µA at ff_hot and 0.043 µA at
+    fs, 1.89 V, 85 °C (startup bench on the schematic, commit 7a6b724 less
+    the keepers), so they were taken out of the schematic and the drawing,
+    which also takes their capacitance off X. The en-low pull-ups on the
+    sink pins stay: without them the current at ff_hot is 0.36 µA, because
+    a floating ib lets the regular-VT half conduct.
 
 Servo trim range
     With RL halved, the trim current moves cell 1's outputs half as far.
@@ -398,8 +405,8 @@ shift.
 Drawn cell
 ----------
 
-``layout/postamp_cell.py`` draws the cell (102.4 µm by 124.4 µm, 12,751 µm²
-by signoff's lvs figure), and ``make layout`` extracts it with ``signoff
+``layout/postamp_cell.py`` draws the cell (102.4 µm by 122.5 µm, 12,544 µm²
+by the script's outline), and ``make layout`` extracts it with ``signoff
 extract`` and folds the fingers back into devices (``layout/fold.py``: 341
 fingers into 33 devices, every one of the 355 extracted capacitors kept).
 

@@ -38,8 +38,6 @@ TRANSISTORS = {
     "MT1": ("pfet_01v8_lvt", 15.0, 1.0, 4),
     "MT2": ("pfet_01v8", 10.5, 0.35, 6),
     "MT3": ("nfet_01v8", 7.5, 1.0, 2),
-    "MK1": ("nfet_01v8", 1.0, 10.0, 1),
-    "MK2": ("nfet_01v8", 1.0, 10.0, 1),
     "MC1": ("nfet_01v8_lvt", 3.0, 0.5, 2),
     "MC2": ("nfet_01v8_lvt", 3.0, 0.5, 2),
     "MC5": ("nfet_01v8", 7.5, 1.0, 2),
@@ -78,8 +76,6 @@ NETS = {
     "MT1": ("pt", "ib", "vdd", "vdd"),
     "MT2": ("nbias", "ib", "pt", "vdd"),
     "MT3": ("nbias", "nbias", "vss", "vss"),
-    "MK1": ("xp", "cmi", "vss", "vss"),
-    "MK2": ("xn", "cmi", "vss", "vss"),
     "MC1": ("xcmfb_side", "cmo", "xcmfb_tail", "vss"),
     "MC2": ("vcmfb", "cmi", "xcmfb_tail", "vss"),
     "MC5": ("xcmfb_tail", "nbias", "vss", "vss"),
@@ -499,23 +495,6 @@ for sign in (-1, 1):
 for net in ("s3", "s4", "s7", "s8"):
     label(mirror_buses[0][net], net)
 
-# X keepers over the mirror's top tap, drains under the X trunks, gate bars facing cmi
-
-keeper_width = draw.row_width(*device("MK1")[2:])
-keeper_y = snap(top_tap.tap.y1 + draw.DIFF_SPACE + 0.03)
-rail = top_tap.terminal
-keepers = []
-for name in ("MK1", "MK2"):
-    x_trunk = TRUNK_X[NETS[name][0]]
-    left = x_trunk - 1.0 if x_trunk < 0 else x_trunk + 1.0 - keeper_width
-    mos = place(name, left, keeper_y, "top")
-    via_stack(cell, "met2", "met4", x_trunk, mos.drain.center[1], TRUNK, mos.drain.height)
-    over_rail = Rect("met2", max(mos.source.x0, rail.x0), mos.source.y0,
-                     min(mos.source.x1, rail.x1), mos.source.y1)
-    tie_down(over_rail, rail, count=2)
-    keepers.append(mos)
-keeper_top = snap(keeper_y + device("MK1")[1] + draw.row_reach()[0])
-
 # Isolated p-wells, M1 and M2 in A B B A with M11 and M12 round them in C D ... D C
 
 well_kind, well_width, well_length, _ = device("M1")
@@ -525,7 +504,7 @@ GATE_MARGIN = 0.65 + (len(gate_nets) - 1) * GATE_BUS_PITCH + GATE_BUS + 0.2
 TAP_MARGIN = 0.76 + draw.TAP_WIDTH + draw.PTAP_NWELL_SPACE
 holes = [draw.row_width(well_length, count, dummies=True) + 2 * ISLAND_MARGIN for count in well_fingers]
 hull_width = sum(holes) + (len(holes) - 1) * draw.NWELL_STRIP
-hull_y = snap(keeper_top + 0.2 + draw.DNWELL_HOLE_ENCLOSURE + draw.NWELL_DNWELL_OVERLAP)
+hull_y = snap(top_tap.tap.y1 + 0.2 + draw.DNWELL_HOLE_ENCLOSURE + draw.NWELL_DNWELL_OVERLAP)
 wells = draw.isolated_pwells(cell, snap(-hull_width / 2), hull_y, holes,
                              snap(GATE_MARGIN + well_width + TAP_MARGIN), tap_side="top")
 row_bottom = snap(hull_y + GATE_MARGIN)
@@ -566,13 +545,6 @@ for name, mos in island_rows:
     for x in (mos.gate.x0 + 0.4, mos.gate.x1 - 0.4):
         gate_stub(mos.gate, well_gates[NETS[name][1]], x)
 label(well_gates["cmi"], "cmi")
-
-# Keeper gates go up to cmi from one via at the inner end, because a contact bar along the
-# whole gate would couple to the drain strap beside it.
-for mos in keepers:
-    x = mos.gate.x1 - 0.3 if mos.gate.center[0] < 0 else mos.gate.x0 + 0.3
-    contact = via_stack(cell, "met1", "met2", x, mos.gate.center[1])["met2"]
-    box(cell, "met2", x - 0.2, contact.y0, x + 0.2, well_gates["cmi"].center[1])
 
 # Rcm in series segments, cmi at the bottom
 
