@@ -407,16 +407,17 @@ Drawn cell
 
 ``layout/postamp_cell.py`` draws the cell (102.4 µm by 122.5 µm, 12,544 µm²
 by the script's outline), and ``make layout`` extracts it with ``signoff
-extract`` and folds the fingers back into devices (``layout/fold.py``: 341
-fingers into 33 devices, every one of the 355 extracted capacitors kept).
+extract`` and folds the fingers back into devices (``layout/fold.py``: 339
+fingers into 31 devices, every one of the 358 extracted capacitors kept;
+commit dd51a6b).
 
 Wiring capacitance on the bandwidth
     The first clean drawing gave 309 fF on outp and 670 MHz for one cell at
     ss_hot (the drawing's own dev bench). Each finger's contact column ran
     the full row height, so drain and source straps coupled over the whole
     row. Columns cut to their own strap and narrower signal buses brought
-    outp to about 190 fF. With the final sizes (wider Ib sources on X) the
-    extraction has, in fF of every capacitor on the net:
+    outp to about 190 fF. The final drawing (commit dd51a6b, ``make layout``)
+    has, in fF of every capacitor on the net:
 
     .. list-table::
        :header-rows: 1
@@ -426,21 +427,21 @@ Wiring capacitance on the bandwidth
          - N
          - P against N
        * - outp, outn
-         - 179.3
+         - 179.2
          - 175.6
-         - +2.1 %
+         - +2.0 %
        * - yp, yn
-         - 129.9
-         - 125.9
+         - 129.7
+         - 125.7
          - +3.2 %
        * - xp, xn
-         - 108.3
-         - 104.9
-         - +3.3 %
+         - 106.0
+         - 102.5
+         - +3.4 %
        * - dp, dn
-         - 144.9
-         - 144.7
-         - +0.2 %
+         - 144.8
+         - 144.6
+         - +0.1 %
 
     With these parasitics Cs of 2 × 16 by 8 µm peaked the extracted cell by
     0.45 dB at tt, -40 °C, 1.89 V, close to the limit before the well
@@ -470,10 +471,10 @@ Run times
 ---------
 
 The CPU budget of the plan asked for the longest run on the extracted cell
-and the time of CI. In the CI run of commit abcced8 (``.ci/run`` on a clean
-clone, 8 cores) the whole of CI took 15 min 46 s, of which the spec check of
-``signoff/postamp.toml`` took 820 s of wall time and about 6,300
-CPU-seconds (hd3 2,037, op 1,336, eye 1,314, startup 951), against 2,930 on
-the first circuit. The slowest single run was startup at ff_hot, 198 s, and
-the startup runs at the other corners took 186 to 191 s; each is under the
+and the time of CI. In the CI run of commit e7f8711 (``.ci/run`` on a clean
+clone, 8 cores) the whole of CI took 15 min 51 s, of which the spec check of
+``signoff/postamp.toml`` took 807 s of wall time and about 6,000
+CPU-seconds (hd3 2,328, op 1,238, eye 1,126, startup 809), against 2,930 on
+the first circuit. The slowest single run was startup at ss_hot, 169 s, and
+the startup runs at the other corners took 161 to 166 s; each is under the
 5-minute limit. Run times come from the run folders' file times.
