@@ -280,7 +280,8 @@ Supply current with en low
 
     The lower half is now 300 µm of low-VT device in triode and the upper
     half 315 µm of regular VT, which keeps the sink's cascode 50 mV above
-    VDSAT at the worst crossing and the en-low current at 15 nA at ff_hot.
+    VDSAT at the worst crossing and the en-low current at 30 nA at ff_hot
+    (CI run of e7f8711).
     Keepers of 0.5 by 20 µm and 1 by 20 µm stopped ngspice at the ff corners
     on the models' parameter checks (Pclm and Eta0 not positive), so they
     were drawn at 1 by 10 µm (4 µA at tt). Once the regular-VT upper half
