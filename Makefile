@@ -3,10 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/postamp.toml
-BENCHES := ac eye hd3 psrr power startup fvf_loop cmfb_loop servo_loop noise op bias
-PACKAGES := numpy scipy gdstk
+BENCHES := ac eye hd3 psrr power startup settling fvf_loop cmfb_loop servo_loop noise op bias model
+PACKAGES := numpy scipy gdstk matplotlib
+RUN ?= build/signoff/postamp
 
-.PHONY: all deps tables sizing layout picture typical test check signoff pending mirror-study crossed-study clean
+.PHONY: all deps tables sizing layout model picture datasheet model-records typical test check signoff pending mirror-study crossed-study clean
 
 all: typical
 
@@ -38,12 +39,23 @@ build/extracted/postamp_cell.spice: build/gds/postamp_cell.gds circuit/postamp_c
 build/extracted/postamp_cell.folded.spice: build/extracted/postamp_cell.spice layout/fold.py
 	$(PYTHON) layout/fold.py $< $@
 
+# behavioural model (OpenVAF), loaded by the sign-off through [spice] osdi
+model: build/model/postamp.osdi
+
+build/model/postamp.osdi: model/postamp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # the committed picture of the layout (KLayout's Python)
 picture: build/gds/postamp_cell.gds
 	$${PYTHON_EXE:-python3} layout/picture.py build/gds/postamp_cell.gds doc/layout.png
 
+# datasheet curves, noise contributors and table of characteristics from one sign-off run's outputs
+datasheet: deps
+	$(PYTHON) doc/curves.py $(RUN) --table doc/datasheet.rst
+
 # main job: every bench at the typical corner, figures printed
-typical: sizing layout
+typical: sizing layout model
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # measurement code and generated files
@@ -52,13 +64,13 @@ test: deps
 	$(PYTHON) benches/stimulus.py --check
 
 # what CI runs: build, tests, the whole sign-off and the open items
-check: sizing layout test signoff pending
+check: sizing layout model test signoff pending
 
 signoff:
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF PASS'; \
 	done
 
 pending:
@@ -70,6 +82,10 @@ mirror-study:
 	$(PYTHON) benches/mirror_only.py
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	  $(SIGNOFF) sim study/mirror_mismatch.toml psrr --corner $$corner | grep '^row' || exit 1; done
+
+# records too long for CI, on the model fitted at each corner: HD3 to 600 mVppd, a PRBS15 eye
+model-records: deps layout model
+	$(PYTHON) benches/model_records.py --output doc/model_records.rst
 
 # rows at the crossed corners, shortest benches only, on the schematic
 crossed-study:

@@ -64,8 +64,7 @@ def run(name):
         for instance, found in sorted(matches.items()) for device, match in found.items()))
 
     # deck: header, cells, top level, then the bench with its device vectors renamed
-    defined = set(probe.subckt_names(netlist))
-    top = "".join(probe.subckt_text(top_text, other) for other in probe.subckt_names(top_text) if other not in defined)
+    top = probe.undefined_subckts(top_text, netlist)
     title, *body = deck_text.splitlines()
     body = spice.anchored_includes("\n".join(body), [bench.deck.parent], leave_out=[TOP_PATH])
     body = devices.renamed_vectors(body, maps)

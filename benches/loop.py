@@ -86,9 +86,7 @@ def run(name, top_path, harness_path):
     positions = probe.instances(top_text, TOP, cell)
     if not positions:
         raise ValueError(f"{top_path}: {TOP} has no instance of {cell}")
-    defined = set(probe.subckt_names(netlist))
-    helpers = "".join(probe.subckt_text(top_text, other) for other in probe.subckt_names(top_text)
-                      if other not in defined and other != TOP)
+    helpers = probe.undefined_subckts(top_text, netlist, leave_out=[TOP])
     dut, harness = _harness(harness_path)
     harness = spice.anchored_includes(harness, [harness_path.resolve().parent, Path.cwd(), ROOT])
 

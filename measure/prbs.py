@@ -1,22 +1,34 @@
-"""PRBS7 data and NRZ stimulus files for ngspice."""
+"""PRBS data and NRZ stimulus files for ngspice."""
 
 from pathlib import Path
 
 import numpy as np
 
 PRBS7_SEED = 0x7F
+PRBS15_SEED = 0x7FFF
 
 
 def prbs7(count, state=PRBS7_SEED):
     """The first count bits (0 or 1) of the x^7 + x^6 + 1 sequence, b[n] = b[n-6] xor b[n-7]."""
-    if not 0 < state < 128:
-        raise ValueError(f"PRBS7 state must be 1 to 127, not {state}")
+    return _shift_register(7, count, state)
+
+
+def prbs15(count, state=PRBS15_SEED):
+    """The first count bits (0 or 1) of the x^15 + x^14 + 1 sequence, b[n] = b[n-14] xor b[n-15]."""
+    return _shift_register(15, count, state)
+
+
+def _shift_register(order, count, state):
+    """Bits of the maximal-length sequence x^order + x^(order-1) + 1 from a non-zero state."""
+    if not 0 < state < 1 << order:
+        raise ValueError(f"PRBS{order} state must be 1 to {(1 << order) - 1}, not {state}")
     if count < 1:
         raise ValueError("at least one bit")
+    mask = (1 << order) - 1
     bits = np.empty(count, dtype=np.int8)
     for n in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
         bits[n] = new
     return bits
 

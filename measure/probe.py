@@ -105,6 +105,12 @@ def subckt_names(text):
     return list(subckt_blocks(parse_cards(text)))
 
 
+def undefined_subckts(text, netlist, leave_out=()):
+    """Text of the subcircuits of text that netlist does not define, less those named in leave_out."""
+    defined = set(subckt_names(netlist)) | set(leave_out)
+    return "".join(subckt_text(text, name) for name in subckt_names(text) if name not in defined)
+
+
 def instances(text, subckt, model):
     """Names of the X instances in subckt that call model, in netlist order."""
     cards, (start, end) = _block(text, subckt)

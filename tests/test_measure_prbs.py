@@ -45,6 +45,32 @@ class Prbs7Test(unittest.TestCase):
                 prbs.prbs7(10, state)
 
 
+class Prbs15Test(unittest.TestCase):
+    def test_period_and_balance(self):
+        period = 2 ** 15 - 1
+        bits = prbs.prbs15(2 * period + 20)
+        np.testing.assert_array_equal(bits[:period], bits[period:2 * period])
+        self.assertEqual(int(bits[:period].sum()), 2 ** 14)
+        for shift in (1, 15, 127, 16383):
+            self.assertFalse(np.array_equal(bits[:200], bits[shift:shift + 200]))
+
+    def test_polynomial(self):
+        bits = prbs.prbs15(400).astype(int)
+        np.testing.assert_array_equal(bits[15:], bits[1:-14] ^ bits[:-15])
+        self.assertFalse(np.array_equal(bits[15:], bits[:-15] ^ bits[8:-7]))
+
+    def test_longest_runs(self):
+        period = 2 ** 15 - 1
+        found = runs(prbs.prbs15(2 * period)[period:])
+        self.assertEqual(max(length for bit, length in found if bit == 1), 15)
+        self.assertEqual(max(length for bit, length in found if bit == 0), 14)
+
+    def test_bad_state(self):
+        for state in (0, 2 ** 15, -1):
+            with self.assertRaises(ValueError):
+                prbs.prbs15(10, state)
+
+
 class NrzTest(unittest.TestCase):
     def test_edges(self):
         times, values = prbs.nrz_points([0, 1, 1, 0], 1e-9, 0.03, edge_time=100e-12, delay=2e-9)

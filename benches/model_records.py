@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Records too long for CI, on the model fitted at each corner: HD3 against swing, and a PRBS15 eye."""
+
+import argparse
+import datetime
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from benches.model_bench import LANE, behaviour  # noqa: E402
+from benches.stimulus import AMPLITUDE, BIT_PERIOD, EDGE  # noqa: E402
+from measure import prbs, spice  # noqa: E402
+from measure.eye import eye_opening  # noqa: E402
+from measure.wavefile import read_wrdata  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SWINGS = tuple(round(0.05 * k, 2) for k in range(1, 13))   # 50 to 600 mVppd
+HD3_LIMIT = -40.0
+EYE_LIMIT = 0.150
+PATTERN = 2 ** 15 - 1
+LEAD = 20e-9
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "records")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "model_records.rst")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--jobs", type=int, default=3)
+    options = parser.parse_args(arguments)
+    try:
+        return run(options)
+    except (OSError, ValueError, KeyError, spice.SimulationError, subprocess.CalledProcessError) as error:
+        print(f"model records: {error}", file=sys.stderr)
+        return 1
+
+
+def run(options):
+    # the model fitted to the extracted transistors at each corner, by the sign-off's own bench
+    fits = options.work / "fit"
+    subprocess.run(["signoff", "sim", "signoff/postamp.toml", "model", "--samples", "0", "--out", str(fits),
+                    "-j", str(options.jobs), *(f"--corner={corner}" for corner in options.corners)],
+                   cwd=ROOT, check=True, stdin=subprocess.DEVNULL)
+
+    # ngspice then starts with the sign-off's own settings, which load the compiled model
+    settings = fits / "spice"
+    if not (settings / ".spiceinit").is_file():
+        raise ValueError(f"the sign-off left no {settings / '.spiceinit'}")
+    os.environ["SPICE_USERINIT_DIR"] = str(settings)
+
+    results = {}
+    for corner in options.corners:
+        run_folder = fits / "spec" / "model" / corner
+        card = (run_folder / "model.params").read_text().strip()
+        header = run_folder / "header.spice"
+        folder = options.work / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        sweep = behaviour(folder, header, card, list(SWINGS))["hd3"]
+        eye = long_eye(folder, header, card)
+        results[corner] = dict(card=card, sweep=sweep, eye=eye)
+        print(f"{corner}: HD3 {sweep[-1][1]:.2f} dBc at {1e3 * sweep[-1][0]:.0f} mVppd, PRBS15 eye {1e3 * eye.opening:.1f} mV")
+
+    options.output.write_text(report(results))
+    return 0
+
+
+def long_eye(folder, header, card):
+    """Eye of one whole PRBS15 period at 1 Gb/s and 30 mVppd through the front end, model and limiter."""
+    bits = prbs.prbs15(PATTERN + 60)
+    pattern = prbs.write_nrz_pwl(folder / "prbs15.txt", bits, BIT_PERIOD, AMPLITUDE, EDGE)
+    stop = LEAD + PATTERN * BIT_PERIOD + 5e-9
+    first = AMPLITUDE / 2 if bits[0] else -AMPLITUDE / 2
+    deck = folder / "long_eye.sp"
+    deck.write_text("\n".join([
+        "postamp model: one PRBS15 period at 1 Gb/s, 30 mVppd",
+        f'.include "{header}"', f'.include "{LANE}"', card,
+        prbs.filesource_card("AWAVE", "bits", "0", pattern).rstrip(),
+        # The input starts at zero, the mean of the pattern, as in the eye bench: the servo settles
+        # in the operating point, and a first bit held there would leave an offset for microseconds.
+        f"VSTART bits vid pwl(0 {first:.6g} 1n {first:.6g} 1.1n 0)",
+        "XFE vid inp inn frontend",
+        "NDUT inp inn outp outn fitted",
+        "VDDL vddl 0 {vdd}",
+        "XLOAD outp outn vddl limiter",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "save outp outn",
+        f"tran 10p {stop:.6e} 0 20p",
+        "let vod = v(outp) - v(outn)",
+        "wrdata long_eye.dat vod",
+        ".endc", ".end", ""]))
+    (folder / "long_eye.dat").unlink(missing_ok=True)
+    spice.run_ngspice(deck)
+    waves = read_wrdata(folder / "long_eye.dat")
+    return eye_opening(waves["time"], waves["vod"], bits, BIT_PERIOD, LEAD, stop - 2e-9)
+
+
+def report(results):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    made = f"commit {commit}" + (" with uncommitted changes" if changed else "")
+    lines = ["Model records",
+             "=============",
+             "",
+             f"Generated by ``make model-records`` (benches/model_records.py) on {datetime.date.today()} from {made}.",
+             "Do not edit. The model is fitted to the extracted cell at each corner by the sign-off's model bench",
+             "(bias block and servo schematic), then run in the lane's front end and limiting-stage load.",
+             "A record that misses its limit is kept and marked as missed.",
+             "",
+             "HD3 against output swing at 100 MHz",
+             "-----------------------------------",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - Swing (mVppd)",
+             *(f"     - {corner}" for corner in results)]
+    for k in range(len(SWINGS)):
+        lines.append(f"   * - {1e3 * SWINGS[k]:.0f}")
+        for corner, found in results.items():
+            vpp, hd3 = found["sweep"][k]
+            lines.append(f"     - {hd3:.1f} dBc" + (" (missed)" if hd3 > HD3_LIMIT else ""))
+    lines += ["",
+              f"Each entry is taken at the swing that the model's own gain at 100 MHz gives; the limit is {HD3_LIMIT:g} dBc at 300 mVppd.",
+              "",
+              "Eye over one PRBS15 period",
+              "--------------------------",
+              "",
+              f"{PATTERN} bits at 1 Gb/s, 30 mVppd from the 100 ohm front end, 80 ps edges, after a {1e9 * LEAD:g} ns lead-in.",
+              "",
+              ".. list-table::",
+              "   :header-rows: 1",
+              "",
+              "   * - Corner",
+              "     - Opening (mV)",
+              "     - About zero (mV)",
+              "     - Settled swing (mV)",
+              "     - Against 150 mV"]
+    for corner, found in results.items():
+        eye = found["eye"]
+        lines += [f"   * - {corner}", f"     - {1e3 * eye.opening:.1f}", f"     - {1e3 * eye.opening_about_zero:.1f}",
+                  f"     - {1e3 * eye.settled_swing:.1f}", "     - " + ("met" if eye.opening >= EYE_LIMIT else "missed")]
+    lines += ["", "Model cards", "-----------", "", "::", ""]
+    lines += [f"    {corner}: {found['card']}" for corner, found in results.items()]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
