@@ -1,4 +1,4 @@
-postamp ac: gain at 50 MHz, -3 dB bandwidth, flatness from 1 to 300 MHz, low-frequency corner of the offset servo
+postamp ac: gain at 50 MHz, -3 dB bandwidth, flatness from 1 to 300 MHz, low-frequency corner of the offset servo, gain and phase curves
 .include ../circuit/postamp.spice
 .include lane.spice
 
@@ -29,5 +29,11 @@ echo "gain_db = $&gain_db"
 echo "bw_mhz = $&bw_mhz"
 echo "flatness_db = $&flatness_db"
 echo "hp_khz = $&hp_khz"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+let phase = 180 / pi * cph(v(outp) - v(outn))
+wrdata ac.dat gain phase
 .endc
 .end

@@ -1,4 +1,4 @@
-postamp noise: input-referred noise of the amplifier alone at 10 MHz
+postamp noise: input-referred noise of the amplifier alone at 10 MHz, its spectrum, and the contributors at 10 MHz
 .include ../circuit/postamp.spice
 .include lane.spice
 
@@ -17,5 +17,17 @@ noise v(outp, outn) vsig lin 1 10e6 10e6
 setplot noise1
 let input_nv = 1e9 * inoise_spectrum
 echo "input_nv = $&input_nv"
+
+* output noise of every device at 10 MHz, for the table of contributors
+* print, not wrdata all, whose second frequency column would read as the imaginary part of the first
+noise v(outp, outn) vsig lin 1 10e6 10e6 1
+print all > noise_contributors.txt
+
+* spectrum for the datasheet
+noise v(outp, outn) vsig dec 20 1e6 1e9
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,4 +1,4 @@
-postamp psrr: supply to differential output at 10 MHz, output-referred
+postamp psrr: supply to differential output at 10 MHz, output-referred, and its sweep from 10 kHz to 1 GHz
 .include ../circuit/postamp.spice
 .include lane.spice
 
@@ -16,5 +16,12 @@ save outp outn
 ac lin 1 10e6 10e6
 let psrr_db = -db(v(outp) - v(outn))
 echo "psrr_db = $&psrr_db"
+
+* sweep for the datasheet, apart from the figure's single point
+ac dec 10 10e3 1e9
+set wr_singlescale
+set wr_vecnames
+let psrr = -db(v(outp) - v(outn))
+wrdata psrr.dat psrr
 .endc
 .end
