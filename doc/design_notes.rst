@@ -468,6 +468,65 @@ Device lookup on the extracted cell
     400 mV. The op and hd3 runner flips vds of turned devices and refuses
     quantities whose meaning changes on a turned device.
 
+Behavioural model
+-----------------
+
+These were met while building the model and its bench, in signoff sim runs of
+the model bench at tt on the working tree (extracted cell).
+
+Two real poles and a zero could not follow the transistors
+    The first model had a gain, two real poles and one zero ahead of the
+    output stage. Fitted from 100 Hz to the -20 dB point, it left 0.3 to 0.6 dB
+    of error at 100 MHz and 4 dB at 500 MHz, with its poles collapsing onto one
+    frequency. The response is two cascaded cells with a complex pole pair
+    each, flat to 300 MHz and falling about 22 dB an octave above 600 MHz, with
+    some 220 ps of excess phase from the poles beyond the band. The model now
+    has one pole pair (f_0, q) and the Cs zero per cell, applied twice, and a
+    second-order all-pass for the delay. Fitted over 1 MHz to 1 GHz, the error
+    is 0.025 dB rms and -0.014 dB at 100 MHz.
+
+The servo's low-frequency shape pulled the gain
+    Below 1 MHz the response rises 1.1 dB above its mid-band value near
+    100 kHz before the servo's corner (a doublet of the servo loop), which a
+    first-order high-pass cannot follow. With those points in the fit the gain
+    came out 0.3 dB high. The corner is now taken apart, where the gain comes
+    within 3 dB of its 1 MHz value, as the ac bench does, and the band fit
+    starts at 1 MHz. The model leaves the bump out.
+
+Input and output pins
+    The real part of the input admittance is 1/36.7 kΩ per side up to 1 MHz
+    (Rcm of 35 kΩ and the follower's gate) and turns negative above 200 MHz,
+    where the follower drives its capacitive source. rcm is fitted from 1 kHz
+    to 10 MHz, cin (155 fF) over the same band. rout (375 Ω) and cout (486 fF)
+    come from a differential test current into the output pins, less the
+    current that the limiter input takes, from 10 to 300 MHz.
+
+A failed amplitude made the model's transient crawl
+    ``meas ac ... find vm(outp, outn)`` does not parse, so the amplitude of the
+    model's tone was never set and ``alter`` gave the source an amplitude of
+    10^8 V. The cubic term then drove the time step to femtoseconds. The bench
+    now measures a named vector, and ngspice's error lines fail the run.
+
+The second circuit fault
+    A Rs of six units, an extra unit in place of the array's end dummy, and
+    M3/M4 at twelve fingers both left the drawn cell unextractable: the layout
+    script places the chain's ends and the mirror array for the counts that it
+    was written for, and LVS found a shorted unit or stray devices. A slip in
+    the wire estimate between the cells (15 pF for 15 fF) moved the model's
+    gain, but through a pole at 26 MHz that the model cannot follow, so the
+    agreement row failed by 8.9 dB as well and the fault showed nothing about
+    the model's own row. The fault kept is M3/M4 drawn with four fingers where
+    six are needed: the mirror ratio rises towards 3, and at tt the model's
+    own gain reads 19.80 dB (over 19.5) while the agreement row reads
+    -0.020 dB (signoff sim of model at tt on a patched copy).
+
+The mirror fault's build
+    With the model loaded through ``[spice] osdi``, a fault copy built with
+    ``make layout`` alone has no compiled model, and every bench of the copy
+    stops before it simulates. Both circuit faults now build with
+    ``make layout model``, so that they are caught by their rows and not by a
+    missing file.
+
 Run times
 ---------
 

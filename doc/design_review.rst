@@ -68,9 +68,11 @@ in the design and the check that covers it. Rows are named as in
      - The model's agreement row cannot see a circuit slip that moves model
        and transistors together.
      - medium
-     - Not built yet: the model bench will print the model's own gain and
-       HD3 under own rows, and the second circuit fault aims there.
-     - signoff/pending
+     - The model bench prints the fitted model's own gain at 50 MHz and HD3
+       at 300 mVppd, held by own rows at the specification's limits; the
+       second circuit fault (M3/M4 with four fingers) aims at the gain row.
+     - ``model_gain``, ``model_hd3``; the fault tests/faults/fvf_fingers.patch
+       fails ``model_gain`` while ``model`` passes
    * - 7
      - CPU budget counted runs, not their lengths.
      - medium

@@ -114,10 +114,18 @@ items:
 
     make check
 
+Three more targets make what is committed from outside CI. `make datasheet
+RUN=DIR` draws the datasheet's curves and rewrites its table of
+characteristics from the outputs of one sign-off run (`DIR` is that run's
+`build/signoff/postamp`); `make model-records` fits the model at each corner
+and records its HD3 up to 600 mVppd and an eye over one PRBS15 period in
+`doc/model_records.rst`; `make picture` draws `doc/layout.png`.
+
 The project needs the sign-off command `signoff` on the PATH, ngspice 45,
-Magic, netgen and KLayout (which the sign-off runs), the SKY130 PDK under
-`$PDK_ROOT`, and Python 3; both commands install numpy, scipy and gdstk with
-pip, and `patch` where it is missing.
+OpenVAF (which compiles the behavioural model), Magic, netgen and KLayout
+(which the sign-off runs), the SKY130 PDK under `$PDK_ROOT`, and Python 3;
+both commands install numpy, scipy, gdstk and matplotlib with pip, and
+`patch` where it is missing.
 `signoff` judges every row of the specification on the benches of this
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
@@ -144,4 +152,5 @@ project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `signoff/` | the sign-off configurations (`postamp.toml` for every row, `postamp_cell.toml` for the drawn cell), the locked limits and the open items |
 | `study/` | configurations for studies that CI does not run (`make mirror-study`, `make crossed-study` for 24 crossed corners) |
 | `tests/` | tests of the measurement code and the fold, their cases, and the planted faults |
-| `doc/` | design notes, the design review and the layout picture |
+| `model/` | the Verilog-A model (`postamp.va`), compiled by `make model` |
+| `doc/` | the datasheet and its curves (`make datasheet`), the model records (`make model-records`), design notes, the design review and the layout picture |
