@@ -52,7 +52,7 @@ picture: build/gds/postamp_cell.gds
 
 # datasheet curves, noise contributors and table of characteristics from one sign-off run's outputs
 datasheet: deps
-	$(PYTHON) doc/curves.py $(RUN) --table doc/datasheet.rst
+	$(PYTHON) doc/curves.py $(RUN) --folder doc/datasheet --table doc/datasheet.rst
 
 # main job: every bench at the typical corner, figures printed
 typical: sizing layout model

@@ -54,11 +54,4 @@ XMNV vcp nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=
 XMPV vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion, VSG of XMSPC plus the VDSAT of XMSP
 XMND nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 20, 0.7 uA
 
-* int's coupling to vdd
-* Only d1 carries the mirror's gates to vdd, so without this a supply ramp from 0 V leaves int
-* 10 to 19 mV below d1, and the servo has to integrate that away on top of the real offset.
-* It is listed last, so that every other device keeps its mismatch draw and the fixed-seed
-* samples stay the same.
-XMCV vdd int vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 120 um2, three quarters of the mirror's gate on d1, centres int - d1 after a ramp
-
 .ends postamp_servo
