@@ -216,6 +216,31 @@ def eye(run, folder):
     return [saved(figure, axes, folder / "eye.png")]
 
 
+MODEL_UNITS = {"gain": "V/V", "f_hp": "Hz", "f_0": "Hz", "q": "", "f_z": "Hz", "delay": "s", "k3": "1/V²",
+               "rcm": "Ω", "cin": "F", "vocm": "V", "rout": "Ω", "cout": "F"}
+
+
+def model_cards(run, folder):
+    """The fitted model's parameters at each corner, as a table for the datasheet."""
+    cards = {}
+    for corner in run.corners:
+        text = run.file("model", corner, "model.params").read_text().split()
+        if text[:3] != [".model", "fitted", "postamp"]:
+            raise CurveError(f"{run.file('model', corner, 'model.params')}: not a .model line of the fitted model")
+        cards[corner] = dict(word.split("=", 1) for word in text[3:])
+    names = list(MODEL_UNITS)
+    for corner, card in cards.items():
+        if sorted(card) != sorted(names):
+            raise CurveError(f"the model card at {corner} has {', '.join(sorted(card))}, not {', '.join(sorted(names))}")
+    lines = [f".. list-table:: Fitted model parameters ({run.netlist})", "   :header-rows: 1", "",
+             "   * - Parameter", "     - Unit", *(f"     - {corner}" for corner in cards)]
+    for name in names:
+        lines += [f"   * - {name}", f"     - {MODEL_UNITS[name]}", *(f"     - {float(card[name]):.4g}" for card in cards.values())]
+    path = folder / "model_cards.rst"
+    path.write_text("\n".join(lines) + "\n")
+    return [path]
+
+
 def hd3(run, folder):
     figure, axes = plt.subplots(figsize=SIZE)
     for n, corner in enumerate(run.corners):
@@ -255,7 +280,8 @@ def settling(run, folder):
     return [saved(figure, bottom, folder / "settling.png")]
 
 
-CURVES = {"gain": gain, "flatness": flatness, "psrr": psrr, "noise": noise, "eye": eye, "hd3": hd3, "settling": settling}
+CURVES = {"gain": gain, "flatness": flatness, "psrr": psrr, "noise": noise, "eye": eye, "hd3": hd3, "settling": settling,
+          "model": model_cards}
 
 
 def saved(figure, axes, path):

@@ -527,6 +527,62 @@ The mirror fault's build
     ``make layout model``, so that they are caught by their rows and not by a
     missing file.
 
+Servo settling
+--------------
+
+The first circuit's servo took up to 141 µs to settle after power-up (sample 6
+at ss_hot, see Offset servo above), and no row judged it. The settling bench
+now starts from every node at 0 V with a 1 µs supply ramp and no signal, holds
+60 µs, takes en low for 40 µs, and holds 60 µs again; the row reads the
+output offset at the end of each hold against 5 mV, over 20 samples at every
+corner. A run takes about 10 s.
+
+With the doubled trim stage of the corner fixes the servo settles faster.
+Reruns of the sign-off's settling decks with 200 µs holds (ngspice with
+signoff's settings, 20 samples at each corner, the servo as committed) gave
+these worst times to within 1 mV of the final offset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After the ramp (µs)
+     - After en (µs)
+   * - tt
+     - 31.4
+     - 14.8
+   * - ss_cold
+     - 51.4
+     - 21.9
+   * - ss_hot
+     - 54.8
+     - 17.9
+   * - ff_cold
+     - 17.7
+     - 11.2
+   * - ff_hot
+     - 19.1
+     - 13.8
+
+Sample 11 is the slowest at most corners, as it has the largest open-loop
+offset. The 60 µs of the row leaves about 5 µs over the slowest sample.
+
+Integrator coupling to vdd
+    After a ramp from 0 V, int starts 10 to 19 mV below d1, because only d1
+    is held to vdd by the load mirror's gates, and the servo must integrate
+    that away on top of the real offset. A 120 µm² low-VT PMOS capacitor from
+    int to vdd centred the two and cut the slowest settling after the ramp
+    from 54.8 to 48.7 µs (after en, 21.9 to 23.0 µs). The same capacitor
+    carries supply ripple into int, and the CI run of efe904b read 55.2 dB
+    of supply rejection at 10 MHz without mismatch (66.2 dB before) and
+    43.7 dB in the worst sample (44.95 dB before). Six microseconds were not
+    worth 11 dB of rejection, so the capacitor was taken out again.
+
+Mismatch samples at one corner only
+    The first settling row gave samples = 20 without a corners list, and
+    signoff then draws the samples at the typical corner alone, so the CI run
+    of efe904b judged tt only. The row now names all five corners.
+
 Run times
 ---------
 

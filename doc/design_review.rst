@@ -226,8 +226,10 @@ from ngspice runs on the project's decks.
        ss_hot), and no row judges it; a servo that never settled again after
        en would pass every row.
      - medium
-     - Not yet fixed; the settling times are in the design notes.
-     - signoff/pending
+     - A settling bench reads the offset 60 µs after the supply ramp and
+       after en returns; with the doubled trim stage the slowest sample
+       settles in 54.8 µs after the ramp and 21.9 µs after en.
+     - ``settling`` (20 samples at five corners)
    * - S3
      - The trim range at ss_cold covers about 65 mV of open-loop offset, so
        sample 6 used 68 % of it, and no row sees the margin.

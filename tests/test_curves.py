@@ -57,6 +57,9 @@ class FakeRun:
             write_table(spec / "psrr" / corner / "psrr.dat", ["frequency", "psrr"], [frequency, 40 + 0 * frequency])
             (spec / "model" / corner).mkdir(parents=True)
             (spec / "model" / corner / "hd3_amplitude.dat").write_text((CASES / "hd3_amplitude.dat").read_text())
+            (spec / "model" / corner / "model.params").write_text(
+                ".model fitted postamp gain=7.9 f_hp=19400 f_0=6.9e+08 q=0.72 f_z=1e+09 delay=2.2e-10 k3=0.2 "
+                f"rcm=36700 cin=1.55e-13 vocm=1.19 rout={375 if corner == 'tt' else 391} cout=4.86e-13\n")
             (spec / "settling" / f"{corner}_sample_1").mkdir(parents=True)
             (spec / "settling" / f"{corner}_sample_1" / "settling.dat").write_text((CASES / "settling.dat").read_text())
 
@@ -100,7 +103,8 @@ class CurvesTest(unittest.TestCase):
     def test_every_curve(self):
         code, output, errors = self.run.main()
         self.assertEqual(code, 0, errors)
-        for name in curves.CURVES:
+        self.assertTrue((self.run.png / "model_cards.rst").is_file())
+        for name in set(curves.CURVES) - {"model"}:
             path = self.run.png / f"{name}.png"
             data = path.read_bytes()
             self.assertEqual(data[:8], b"\x89PNG\r\n\x1a\n")
@@ -131,6 +135,21 @@ class CurvesTest(unittest.TestCase):
         code, _, errors = self.run.main("--curves", "settling")
         self.assertEqual(code, 1)
         self.assertIn("vod", errors)
+
+    def test_model_cards(self):
+        code, _, errors = self.run.main("--curves", "model")
+        self.assertEqual(code, 0, errors)
+        table = (self.run.png / "model_cards.rst").read_text()
+        lines = table.splitlines()
+        rout = lines.index("   * - rout")
+        self.assertEqual(lines[rout + 2:rout + 5], ["     - 375", "     - 391", "     - 391"])
+
+    def test_garbled_model_card_fails(self):
+        path = self.run.out / "spec" / "model" / "ss_hot" / "model.params"
+        path.write_text(path.read_text().replace(" q=0.72", ""))
+        code, _, errors = self.run.main("--curves", "model")
+        self.assertEqual(code, 1)
+        self.assertIn("ss_hot", errors)
 
     def test_table(self):
         (self.run.out / "spec" / "values.csv").write_text(
