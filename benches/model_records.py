@@ -46,7 +46,7 @@ def run(options):
     # the model fitted to the extracted transistors at each corner, by the sign-off's own bench
     fits = options.work / "fit"
     subprocess.run(["signoff", "sim", "signoff/postamp.toml", "model", "--samples", "0", "--out", str(fits),
-                    "-j", str(options.jobs), *(f"--corner={corner}" for corner in options.corners)],
+                    "-j", str(options.jobs), "--corner", ",".join(options.corners)],
                    cwd=ROOT, check=True, stdin=subprocess.DEVNULL)
 
     # ngspice then starts with the sign-off's own settings, which load the compiled model
