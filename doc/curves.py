@@ -273,7 +273,7 @@ def settling(run, folder):
     top.set_ylabel("Input (V)")
     top.legend(fontsize="small")
     top.grid(True, alpha=0.3)
-    top.set_title(f"Start-up and offset settling, largest sample a corner ({run.netlist})")
+    top.set_title(f"Start-up and settling, the sample of largest excursion at each corner ({run.netlist})", fontsize="medium")
     bottom.set_xlabel("Time (µs)")
     bottom.set_ylabel("Differential output (mV)")
     bottom.legend(fontsize="small")

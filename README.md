@@ -31,63 +31,39 @@ cell 1's outputs, which takes the mirrors' offset out of the eye.
 
 ## Results
 
-The table is the specification table of the CI run of commit e7f8711 on
-2026-12-20 (`.ci/run` on a clean clone, 15 min 51 s on 8 cores). Both
-positions of the unit cell are the drawn cell's extraction (signoff's
-extraction with its fingers folded back into devices), and the bias block and
-the offset servo are schematic. signoff prints these rows as "met on the
-schematic", because two of the three blocks are not drawn; the Netlist column
-says which netlist each figure comes from. For a row with two bounds the
-figure is the worst one against the bound that binds. The verdict of
-`signoff/postamp.toml` is SIGNOFF OPEN, because the model row has no figure
-yet, and that of `signoff/postamp_cell.toml` is SIGNOFF PASS.
+The figures are those of the CI run of commit 60ede3b on 2026-12-20
+(`.ci/run` on a clean clone, 23 min 16 s on 8 cores). Both positions of the
+unit cell are the drawn cell's extraction (signoff's extraction with its
+fingers folded back into devices), and the bias block and the offset servo
+are schematic. signoff prints every row as "met on the schematic", because two
+of the three blocks are not drawn. Both `signoff/postamp.toml` and
+`signoff/postamp_cell.toml` ended in SIGNOFF PASS, with every planted fault
+caught. The datasheet (`doc/datasheet.rst`) has every row of the sign-off with
+its minimum, typical and maximum, and the curves.
 
-| Row | Limit | Worst | Unit | Where | Netlist | Status |
-|---|---|---|---|---|---|---|
-| differential gain at 50 MHz, input pins to output pins | at least 16.5 (17.72 to 18.11) | 17.72 | dB | ff_hot | extracted cell | met |
-| -3 dB bandwidth | at least 500 | 541.1 | MHz | ss_hot | extracted cell | met |
-| largest deviation of the gain from its 50 MHz value between 1 and 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.212 | dB | tt, -40 °C, 1.89 V | extracted cell | met |
-| third harmonic at 300 mVppd differential output and 100 MHz | at most -40 | -53.63 | dBc | ss_cold | extracted cell | met |
-| supply to differential output rejection at 10 MHz, every sample of fixed-seed mismatch | at least 35 | 44.95 | dB | ff_hot sample 4 | extracted cell | met |
-| supply power, tt over 3 supplies and 3 temperatures | at most 18 | 14.00 | mW | tt, 85 °C, 1.89 V | extracted cell | met |
-| gain of the Verilog-A model less that of the extracted transistors, at 100 MHz | -0.5 to 0.5 | | dB | | | not measured (no model yet) |
-| vertical eye opening, 30 mVppd 1 Gb/s PRBS7 from the 100 Ω source | at least 150 | 236.0 | mV | tt | extracted cell | met |
-| transient gain on the settled bits of the PRBS7 | at least 16.5 (17.52 to 18.12) | 17.52 | dB | ss_hot | extracted cell | met |
-| phase margin of the FVF loops, differential and common mode, both cells | at least 45 | 68.6 | deg | ss_cold | extracted cell | met |
-| phase margin of the CMFB loops of both cells | at least 45 | 76.9 | deg | ff_hot | extracted cell | met |
-| gain after a supply ramp from 0 V and after an en cycle | at least 16.5 (17.51 to 18.19) | 17.51 | dB | ff_hot | extracted cell | met |
-| input-referred noise of the amplifier alone at 10 MHz (stretch) | at most 6 | 9.37 | nV/√Hz | tt | extracted cell | missed (stretch, gates nothing) |
-| least VDS - VDSAT of the signal-path devices at the operating point | at least 50 | 226.9 | mV | ff_hot | extracted cell | met |
-| least VDS - VDSAT of cell 2's M1 to M4 | at least 100 | 226.9 | mV | ff_hot | extracted cell | met |
-| least VDS - VDSAT of the CMFB pair and tail | at least 50 | 179.0 | mV | ff_hot | extracted cell | met |
-| largest VDS7 - VDS3 (and VDS8 - VDS4) | at most 20 | 4.80 | mV | ff_hot | extracted cell | met |
-| largest output common mode less input common mode of a cell | at most 20 | 8.95 | mV | ss_cold | extracted cell | met |
-| least VDS - VDSAT of the cell sinks' cascodes | at least 50 | 233.6 | mV | ss_hot | extracted cell | met |
-| supply rejection at 10 MHz without mismatch | at least 50 | 66.2 | dB | ff_cold | extracted cell | met |
-| gain at 1.71 and 1.89 V and -40 and 85 °C at every corner | at least 16.5 (17.26 to 18.22) | 17.26 | dB | ff_cold, 85 °C, 1.71 V | extracted cell | met |
-| least VDS - VDSAT of the signal path at 1.71 V, fast corners | at least 50 | 225.9 | mV | ff_hot, 1.71 V | extracted cell | met |
-| least VDS - VDSAT of the signal path under signal at 1.71 V, fast corners | at least 50 | 164.2 | mV | ff_hot, 1.71 V | extracted cell | met |
-| least VDS - VDSAT of the signal path over 10 periods at 300 mVppd | at least 50 | 171.1 | mV | ff_hot | extracted cell | met |
-| output swing of the hd3 bench | 285 to 315 | 299.5 | mVppd | ss_hot | extracted cell | met |
-| reference current after each start-up event against its final value | at most 5 | 0.108 | % | ss_cold | extracted cell | met |
-| start-up path current once running, share of the reference | at most 1 | 1.8e-05 | % | ff_hot | extracted cell | met |
-| supply current with en low | at most 1 | 0.0301 | µA | ff_hot | extracted cell | met |
-| the two cell sinks against each other | at most 1 | 7e-12 | % | ss_hot | schematic (bias block) | met |
-| sink current change from 1.71 to 1.89 V | at most 2 | 0.669 | % | ss_cold | schematic (bias block) | met |
-| sink current change over 0.5 to 1.4 V on its pin | at most 1 | 0.367 | % | ff_cold | schematic (bias block) | met |
-| phase margin of the offset servo loop | at least 60 | 76.2 | deg | ff_cold | extracted cell | met |
-| low-frequency -3 dB corner set by the offset servo | at most 50 | 32.8 | kHz | ff_cold | extracted cell | met |
-| VDS - VDSAT of the servo's tail sink | at least 50 | 161 | mV | ss_cold | extracted cell | met |
-| how far the servo's trim pair is switched, every mismatch sample | at most 0.7 | 0.346 | | ss_cold sample 2 | extracted cell | met |
-| differential output offset, every mismatch sample | at most 5 | 0.92 | mV | tt sample 11 | extracted cell | met |
-| vertical eye opening about 0 V, every mismatch sample | at least 150 | 227.3 | mV | tt sample 3 | extracted cell | met |
-| third harmonic at 300 mVppd, every mismatch sample | at most -40 | -54.85 | dBc | tt sample 3 | extracted cell | met |
-| gain of one cell at 50 MHz into cell 2's input (`signoff/postamp_cell.toml`, tt, ss_hot, ff_cold) | 8.25 to 9.75 | 8.84 | dB | ss_hot | extracted cell, schematic bias | met |
+| Row of the specification | Limit | Worst | Unit | Where | Netlist |
+|---|---|---|---|---|---|
+| differential gain at 50 MHz | 16.5 to 19.5 | 17.72 (up to 18.11) | dB | ff_hot | extracted cell |
+| -3 dB bandwidth | at least 500 | 541.1 | MHz | ss_hot | extracted cell |
+| flatness from 1 to 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.212 | dB | tt, -40 °C, 1.89 V | extracted cell |
+| HD3 at 300 mVppd and 100 MHz | at most -40 | -53.63 | dBc | ss_cold | extracted cell |
+| supply rejection at 10 MHz, 20 mismatch samples at each corner | at least 35 | 44.95 | dB | ff_hot sample 4 | extracted cell |
+| supply power, tt over 3 supplies and 3 temperatures | at most 18 | 14.00 | mW | tt, 85 °C, 1.89 V | extracted cell |
+| model gain less transistor gain at 100 MHz | -0.5 to 0.5 | -0.046 | dB | ss_hot | model against extracted cell |
+| eye of a 30 mVppd 1 Gb/s PRBS7 (main function, tt) | at least 150 | 236.0 | mV | tt | extracted cell |
+| gain on the settled PRBS7 bits | 16.5 to 19.5 | 17.52 | dB | ss_hot | extracted cell |
+| FVF loop phase margin | at least 45 | 68.6 | deg | ss_cold | extracted cell |
+| CMFB loop phase margin | at least 45 | 76.9 | deg | ff_hot | extracted cell |
+| gain after start-up and after an en cycle | 16.5 to 19.5 | 17.51 | dB | ff_hot | extracted cell |
+| input-referred noise at 10 MHz (stretch) | at most 6 | 9.37 | nV/√Hz | tt | extracted cell, missed, gates nothing |
 
-The same run found zero DRC errors in KLayout's and Magic's decks and an LVS
-match for the drawn cell, and caught both planted faults (the mirror slip
-by the gain row, the layout slip by LVS). `signoff/pending` lists what is
-still open.
+The project's own rows all met as well, among them the model's own gain
+(17.72 to 18.11 dB) and HD3 (-53.98 dBc at worst), the servo's settling
+(1.69 mV at worst, 60 µs after a supply ramp or an en cycle, 20 samples at
+each corner), the offset (0.92 mV), the servo's phase margin (76.2°) and
+corner (32.8 kHz), and the headroom rows. The drawn cell had zero DRC errors
+in KLayout's and Magic's decks and an LVS match, and the cell row read 8.84
+to 9.03 dB. `signoff/pending` holds only the stretch row.
 
 ## Layout
 
