@@ -594,3 +594,11 @@ CPU-seconds (hd3 2,328, op 1,238, eye 1,126, startup 809), against 2,930 on
 the first circuit. The slowest single run was startup at ss_hot, 169 s, and
 the startup runs at the other corners took 161 to 166 s; each is under the
 5-minute limit. Run times come from the run folders' file times.
+
+With the model and settling benches, the CI run of commit 60ede3b took
+23 min 16 s, of which the spec check of ``signoff/postamp.toml`` took 1,146 s
+of wall time and about 8,900 CPU-seconds (hd3 2,280, eye 1,490, settling
+1,445, op 1,314, startup 1,030, model 394). ``make model-records`` ran on
+three cores beside it for most of that time, so these figures are high. The
+slowest single run was startup at ss_hot, 215 s; a model bench run took
+about 80 s and a settling run about 14 s.
