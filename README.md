@@ -105,7 +105,8 @@ both commands install numpy, scipy, gdstk and matplotlib with pip, and
 `signoff` judges every row of the specification on the benches of this
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which `make check` prints.
+`signoff/pending`; `make check` fails on anything but `SIGNOFF PASS` for
+either configuration, and prints `signoff/pending`.
 
 ## Ports
 
