@@ -466,8 +466,8 @@ and -40, 27 and 85 °C. The specification holds it within ±0.5 dB from 1 to
 
 HD3 against output swing at 100 MHz. The lines are the model fitted at each
 corner, and the markers are the transistors at 300 mVppd, the point that the
-model's third-order term is fitted to. The model's curve up to 600 mVppd is
-in the model records (see below).
+model's third-order term is fitted to. Beyond that point the curve is the
+fitted cubic, which has not been checked against the transistors.
 
 .. image:: datasheet/hd3.png
 
@@ -533,7 +533,9 @@ and cin to ground.
 .. include:: datasheet/model_cards.rst
 
 The agreement with the transistors at 100 MHz, and the model's own gain and
-HD3, are rows of the table above. Records too long for CI (HD3 up to
-600 mVppd at every corner, and an eye over one whole PRBS15 period) are made
-on this model by ``make model-records`` and kept in the model records
-document of this folder, with the commit that made them.
+HD3, are rows of the electrical characteristics. Records too long for CI
+(HD3 from 50 to 600 mVppd at every corner, and an eye over one whole PRBS15
+period) are made on this model by ``make model-records`` and kept, with the
+commit that made them, in the "Model records" document beside this one. Over
+one PRBS15 period the model's eye opens 219.5 mV (ss_hot) to 233.2 mV
+(ff_cold).
