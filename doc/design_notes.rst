@@ -576,7 +576,13 @@ Integrator coupling to vdd
     carries supply ripple into int, and the CI run of efe904b read 55.2 dB
     of supply rejection at 10 MHz without mismatch (66.2 dB before) and
     43.7 dB in the worst sample (44.95 dB before). Six microseconds were not
-    worth 11 dB of rejection, so the capacitor was taken out again.
+    worth 11 dB of rejection, so the capacitor was taken out again. A
+    second try put 500 kΩ of res_high_po between int and the capacitor, to
+    keep it off int at 10 MHz. In signoff sim runs on a copy of the tree it
+    settled in at most 50.0 µs after the ramp (ss_hot), with the servo's
+    phase margin at 77.6° and its corner at 30.8 kHz; its supply rejection
+    had not been measured when this work stopped, and it is not in the
+    circuit.
 
 Mismatch samples at one corner only
     The first settling row gave samples = 20 without a corners list, and
