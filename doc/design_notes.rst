@@ -580,9 +580,11 @@ Integrator coupling to vdd
     second try put 500 kΩ of res_high_po between int and the capacitor, to
     keep it off int at 10 MHz. In signoff sim runs on a copy of the tree it
     settled in at most 50.0 µs after the ramp (ss_hot), with the servo's
-    phase margin at 77.6° and its corner at 30.8 kHz; its supply rejection
-    had not been measured when this work stopped, and it is not in the
-    circuit.
+    phase margin at 77.6° and its corner at 30.8 kHz, and supply rejection
+    at 10 MHz of 65.4 dB without mismatch (ff_cold) and 47.0 dB at worst over
+    3 samples at each corner. Those runs ended after the last CI run of this
+    work, so the RC-isolated capacitor is not in the circuit; it is the next
+    step for the settling time.
 
 Mismatch samples at one corner only
     The first settling row gave samples = 20 without a corners list, and
