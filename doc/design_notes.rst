@@ -535,7 +535,8 @@ at ss_hot, see Offset servo above), and no row judged it. The settling bench
 now starts from every node at 0 V with a 1 µs supply ramp and no signal, holds
 60 µs, takes en low for 40 µs, and holds 60 µs again; the row reads the
 output offset at the end of each hold against 5 mV, over 20 samples at every
-corner. A run takes about 10 s.
+corner. A run takes 5 to 7 s on one core (about 14 s in the CI run of 60ede3b,
+with other jobs on the machine).
 
 With the doubled trim stage of the corner fixes the servo settles faster.
 Reruns of the sign-off's settling decks with 200 µs holds (ngspice with
@@ -565,7 +566,9 @@ these worst times to within 1 mV of the final offset:
      - 13.8
 
 Sample 11 is the slowest at most corners, as it has the largest open-loop
-offset. The 60 µs of the row leaves about 5 µs over the slowest sample.
+offset. Against the row's 5 mV the slowest sample is inside the limit from
+36.0 µs after the ramp and 7.9 µs after en, so the stated 60 µs leaves 24 µs
+of margin; at 60 µs it reads 1.69 mV.
 
 Integrator coupling to vdd
     After a ramp from 0 V, int starts 10 to 19 mV below d1, because only d1
