@@ -79,13 +79,14 @@ def run(sweep):
           f"at {1e3 * transistors['vpp']:.1f} mVppd; fit residual {transistors['residual']:.4f} dB rms")
     print(f"model: {card}")
 
-    # the model's HD3 curve with the transistors' point
-    lines = ["vout_mvppd model_dbc transistors_dbc"]
-    for vpp, hd3 in sorted(model["hd3"][1:]):
-        here = transistors["hd3"] if abs(vpp - transistors["vpp"]) < 0.01 else float("nan")
-        lines.append(f"{1e3 * vpp:.1f} {hd3:.2f} {here:.2f}")
-    if not any(abs(vpp - transistors["vpp"]) < 0.01 for vpp, _ in model["hd3"][1:]):
-        lines.append(f"{1e3 * transistors['vpp']:.1f} nan {transistors['hd3']:.2f}")
+    # the model's HD3 curve with the transistors' point, on the model's row within 10 mV or a row of its own
+    rows = [[vpp, hd3, float("nan")] for vpp, hd3 in model["hd3"][1:]]
+    near = [row for row in rows if abs(row[0] - transistors["vpp"]) < 0.01]
+    if near:
+        near[0][2] = transistors["hd3"]
+    else:
+        rows.append([transistors["vpp"], float("nan"), transistors["hd3"]])
+    lines = ["vout_mvppd model_dbc transistors_dbc"] + [f"{1e3 * vpp:.1f} {hd3:.2f} {here:.2f}" for vpp, hd3, here in sorted(rows)]
     (folder / "hd3_amplitude.dat").write_text("\n".join(lines) + "\n")
     return 0
 
@@ -109,15 +110,19 @@ def fitted(folder, vocm):
 
     tran = read_wrdata(folder / "model_tran.dat")
     tone = sine_harmonics(tran["time"], tran["vod"], TONE, *SETTLED)
-    stage = model_fit.output_stage([TONE, 3 * TONE], rout, cout, np.interp([TONE, 3 * TONE], frequency, load.real)
-                                   + 1j * np.interp([TONE, 3 * TONE], frequency, load.imag))
+    stage = model_fit.output_stage([TONE, 3 * TONE], rout, cout, complex_at([TONE, 3 * TONE], frequency, load))
     k3 = model_fit.third_order(tone.hd3_dbc, tone.vpp, stage[0], stage[1])
 
-    gain100 = abs(np.interp(TONE, frequency, ac["vod"].real) + 1j * np.interp(TONE, frequency, ac["vod"].imag))
+    gain100 = abs(complex_at(TONE, frequency, ac["vod"]))
     parameters = dict(gain=fit.gain, f_hp=fit.f_hp, f_0=fit.f_0, q=fit.q, f_z=fit.f_z, delay=fit.delay, k3=k3,
                       rcm=rcm, cin=cin, vocm=vocm, rout=rout, cout=cout)
     transistors = dict(gain100=gain100, hd3=tone.hd3_dbc, vpp=tone.vpp, residual=fit.rms_error_db)
     return parameters, transistors
+
+
+def complex_at(points, frequency, values):
+    """A complex vector interpolated at points, real and imaginary parts apart."""
+    return np.interp(points, frequency, values.real) + 1j * np.interp(points, frequency, values.imag)
 
 
 def behaviour(folder, header, card, swings):
@@ -152,7 +157,7 @@ def behaviour(folder, header, card, swings):
 
     ac = read_wrdata(outputs[0])
     frequency = ac["frequency"].real
-    gains = [abs(np.interp(f, frequency, ac["vod"].real) + 1j * np.interp(f, frequency, ac["vod"].imag)) for f in (50e6, TONE)]
+    gains = abs(complex_at([50e6, TONE], frequency, ac["vod"]))
     hd3 = []
     for output in outputs[1:]:
         tran = read_wrdata(output)
