@@ -507,6 +507,20 @@ A failed amplitude made the model's transient crawl
     10^8 V. The cubic term then drove the time step to femtoseconds. The bench
     now measures a named vector, and ngspice's error lines fail the run.
 
+The PRBS15 record's eye closed to 119 mV
+    The first long-pattern run of the model at tt read 118.8 mV against 236 mV
+    for PRBS7 on the transistors. The operating point took the first bit's
+    level as DC, so the servo state nulled it and left an offset of that level
+    times the gain, which decays over the servo's 8 µs time constant through
+    the whole run. The records now start the input at zero, the pattern's mean,
+    for the first nanosecond, as the eye bench does, and the eye reads
+    231.9 mV.
+
+Records fitted at one corner only
+    ``signoff sim`` keeps the last of several ``--corner`` options, so the
+    first ``make model-records`` fitted ff_hot alone and then stopped on the
+    missing tt card. The corners are now one comma-separated list.
+
 The second circuit fault
     A Rs of six units, an extra unit in place of the array's end dummy, and
     M3/M4 at twelve fingers both left the drawn cell unextractable: the layout
