@@ -1,12 +1,15 @@
 postamp ac: gain at 50 MHz, -3 dB bandwidth, flatness from 1 to 300 MHz, low-frequency corner of the offset servo, gain and phase curves
 .include ../circuit/postamp.spice
 .include lane.spice
+.param code=6
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VSIG vid 0 dc 0 ac 1
 XFE vid inp inn frontend
-XDUT inp inn outp outn en vdd 0 postamp
+XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
+VDVDD dvdd 0 {vdd}
+XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 

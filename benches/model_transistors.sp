@@ -1,6 +1,7 @@
 postamp model fit: the transistors' response, pin admittances and HD3 in the lane's source and load
 .include ../circuit/postamp.spice
 .include lane.spice
+.param code=6
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
@@ -8,7 +9,9 @@ VSIG vid 0 dc 0 ac 1 sin(0 0.02 100e6)
 XFE vid fep fen frontend
 VINP fep inp 0
 VINN fen inn 0
-XDUT inp inn outp outn en vdd 0 postamp
+XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
+VDVDD dvdd 0 {vdd}
+XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
 VLDP outp ldp 0
 VLDN outn ldn 0
 VDDL vddl 0 {vdd}

@@ -1,13 +1,16 @@
 postamp op: headroom, output conductance and common mode at the settled operating point
 .include ../circuit/postamp.spice
 .include lane.spice
+.param code=6
 
 * supply ramped from 0 V, because the self-biased reference may not start in .op
 VDD vdd 0 pwl 0 0 1u {vdd}
 VEN en 0 pwl 0 0 1u {vdd}
 VSIG vid 0 dc 0
 XFE vid inp inn frontend
-XDUT inp inn outp outn en vdd 0 postamp
+XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
+VDVDD dvdd 0 {vdd}
+XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 

@@ -1,12 +1,15 @@
 postamp psrr: supply to differential output at 10 MHz, output-referred, and its sweep from 10 kHz to 1 GHz
 .include ../circuit/postamp.spice
 .include lane.spice
+.param code=6
 
 VDD vdd 0 dc {vdd} ac 1
 VEN en 0 {vdd}
 VSIG vid 0 dc 0
 XFE vid inp inn frontend
-XDUT inp inn outp outn en vdd 0 postamp
+XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
+VDVDD dvdd 0 {vdd}
+XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 

@@ -1,6 +1,7 @@
 postamp settling: output offset a stated time after a supply ramp from 0 V and after an en cycle
 .include ../circuit/postamp.spice
 .include lane.spice
+.param code=6
 
 * hold is the stated time, counted from the end of the ramp and from en's return
 .param ramp=1u hold=60u off=40u
@@ -14,7 +15,9 @@ VDD vdd 0 pwl(0 0 {ramp} {vdd})
 VEN en 0 pwl(0 0 {ramp} {vdd} {ramp+hold} {vdd} {ramp+hold+1n} 0 {ramp+hold+off} 0 {ramp+hold+off+1n} {vdd})
 VSIG vid 0 dc 0
 XFE vid inp inn frontend
-XDUT inp inn outp outn en vdd 0 postamp
+XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
+VDVDD dvdd 0 {vdd}
+XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 

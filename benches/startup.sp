@@ -1,6 +1,7 @@
 postamp startup: gain and reference current after supply ramps from 0 V and after an en cycle
 .include ../circuit/postamp.spice
 .include lane.spice
+.param code=6
 
 .param ramp=1u cycle=4u
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
@@ -11,7 +12,9 @@ VGATE gate 0 pwl(0 0 {ramp+1.9u} 0 {ramp+1.901u} 1 {ramp+2.1u} 1 {ramp+2.101u} 0
 + {cycle+41.9u} 0 {cycle+41.901u} 1 {cycle+42.1u} 1 {cycle+42.101u} 0)
 BSIG vid 0 v = 0.015 * sin(2 * pi * 50e6 * time) * v(gate)
 XFE vid inp inn frontend
-XDUT inp inn outp outn en vdd 0 postamp
+XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
+VDVDD dvdd 0 {vdd}
+XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 

@@ -4,10 +4,11 @@
 .include postamp_bias.spice
 .include postamp_servo.spice
 
-.subckt postamp inp inn outp outn en vdd vss
+.subckt postamp inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd vss
 
-xcell1 inp inn midp midn ib1 vdd vss postamp_cell
-xcell2 midp midn outp outn ib2 vdd vss postamp_cell
+xcell1 inp inn midp midn ib1 sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd vss postamp_cell
+* cell 2 at full gain
+xcell2 midp midn outp outn ib2 vss vss vss vss vss vss vdd vss postamp_cell
 xbias en ib1 ib2 ib3 vdd vss postamp_bias
 xservo outp outn midp midn ib3 vdd vss postamp_servo
 

@@ -1,8 +1,20 @@
 * postamp_cell: unit cell, FVF input, 1:2 mirror, resistor load with CMFB
 
 .include postamp_cmfb.spice
+.include postamp_select.spice
 
-.subckt postamp_cell inp inn outp outn ib vdd vss
+.subckt postamp_cell inp inn outp outn ib sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd vss
+
+* Gain code to select lines (0 = low at the pin). Each step changes one line.
+*   code  gain   sel_n0..sel_n5  Rs (units)  steered share
+*    6   18 dB   0 0 0 0 0 0        5          0
+*    5   15 dB   1 0 0 0 0 0        7          0
+*    4   12 dB   1 1 0 0 0 0       10          0
+*    3    9 dB   1 1 1 0 0 0       14          0
+*    2    6 dB   1 1 1 1 0 0       20          0
+*    1    3 dB   1 1 1 1 1 0       20          3/21
+*    0    0 dB   1 1 1 1 1 1       20          6/24
+* A low line puts its element in the full-gain state, so an undriven pin (pulled down) gives 18 dB.
 
 * current reference, fed by the bias block
 XMR1 pr ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ XM5A / 10, 50 uA
@@ -52,20 +64,88 @@ XRD8F rd8 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.2 $ unit
 XRD8G s8 rd8 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 $ unit
 XRD8H rd8 vss vss sky130_fd_pr__res_high_po w=5.73 l=2.2 $ unit
 
-* Rs with Cs
-XRS1 yp rs1 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit, two strips in parallel, 100 ohm; Rs is five units
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
-XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
-XRS4 rs3 rs4 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
-XRS5 rs4 yn vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
-XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=15 l=8 $ half of Cs, 530 fF in all, tuned for flatness at tt on the extracted cell
-XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=15 l=8 $ other half, turned so that each bottom plate loads one side
+* Rs ladder, 20 units about the centre rsc; a switch that is on shorts the span between its two taps
+* Taps sit 2.5, 3.5, 5 and 7 units from each Y node, so the odd spans take half units.
+XRSP1 yp rsp1 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit, two strips in parallel, 100 ohm
+XRSP2 rsp1 rsp2 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP3 rsp2 t6p vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4 $ half unit, four strips in parallel
+XRSP4 t6p t5p vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP5 t5p rsp5 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP6 rsp5 t4p vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4 $ half unit
+XRSP7 t4p rsp7 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP8 rsp7 t3p vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP9 t3p rsp9 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP10 rsp9 rsp10 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSP11 rsp10 rsc vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN1 yn rsn1 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ as XRSP1
+XRSN2 rsn1 rsn2 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN3 rsn2 t6n vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4 $ half unit
+XRSN4 t6n t5n vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN5 t5n rsn5 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN6 rsn5 t4n vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=4 $ half unit
+XRSN7 t4n rsn7 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN8 rsn7 t3n vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN9 t3n rsn9 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN10 rsn9 rsn10 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+XRSN11 rsn10 rsc vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
+
+* ladder switches, in isolated p-wells tied to the string's centre
+XSW6 t6p line0 t6n rsc sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=20.3 pd=124.6 ps=145.4 $ first guess, series switch at 18 dB
+XSW5 t5p line1 t5n rsc sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=6 ad=13.05 as=15.225 pd=93.5 ps=109.1 $ first guess
+XSW4 t4p line2 t4n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=62.3 ps=93.5 $ first guess
+XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=4 ad=6.525 as=9.79 pd=46.7 ps=70.1 $ first guess
+
+* Cs: a fixed part for 6 dB and a switched section for each ladder switch
+* Each section is two MIM capacitors with their bottom plates on the inner nodes, which sit at the
+* virtual ground when the section's switch is on and are held by an off device when it is not.
+XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ first guess, half of the fixed part
+XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ other half, turned so that each bottom plate loads one side
+XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ first guess
+XCS6N yn c6n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as XCS6P
+XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ first guess
+XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCS5P
+XCS4P yp c4p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ first guess
+XCS4N yn c4n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as XCS4P
+XCS3P yp c3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ first guess
+XCS3N yn c3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as XCS3P
+XCW6 c6p line0 c6n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16 $ first guess
+XCW5 c5p line1 c5n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ first guess
+XCW4 c4p line2 c4n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ first guess
+XCW3 c3p line3 c3n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ first guess
+XCH6P c6p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off, about 1 Gohm of leakage
+XCH6N c6n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
+XCH5P c5p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
+XCH5N c5n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
+XCH4P c4p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
+XCH4N c4n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
+XCH3P c3p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
+XCH3N c3n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
 
 * 1:2 mirror with cascodes biased from the input common mode, so VDS7 = VY
 XM7 dp xp s7 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM3
 XM8 dn xn s8 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM4
-XM11 outp cmi dp dp sky130_fd_pr__nfet_01v8 w=324 l=0.35 nf=24 ad=46.98 as=50.89 pd=331 ps=358.5 $ 2 x XM1 at its current density, body on its own source as for XM1
-XM12 outn cmi dn dn sky130_fd_pr__nfet_01v8 w=324 l=0.35 nf=24 ad=46.98 as=50.89 pd=331 ps=358.5 $ as XM11
+XM11 outp cmi dp dp sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ 18 of the 24 fingers of 2 x XM1; body on its own source as for XM1
+XM12 outn cmi dn dn sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ as XM11
+* Steering cascodes: the other 6 fingers carry a share of each mirror's current to the opposite
+* output, 3/21 at code 1 and 6/24 at code 0, so each output keeps its 24 fingers of drain and its DC current.
+XM11E outn ge dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ 3 fingers
+XM11F outn gf dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ 3 fingers
+XM12E outp ge dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ as XM11E
+XM12F outp gf dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ as XM11F
+
+* steering gates: cmi when the line is high, vss when it is low
+XGEP ge line4 cmi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XGEN ge line4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XGFP gf line5 cmi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XGFN gf line5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+
+* select inputs: an inverter on vdd each, with a weak pull-down so that an open pin reads low
+XSEL0 sel_n0 line0 vdd vss postamp_select
+XSEL1 sel_n1 line1 vdd vss postamp_select
+XSEL2 sel_n2 line2 vdd vss postamp_select
+XSEL3 sel_n3 line3 vdd vss postamp_select
+XSEL4 sel_n4 line4 vdd vss postamp_select
+XSEL5 sel_n5 line5 vdd vss postamp_select
 
 * loads
 XM9 outp vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=720 l=1 nf=36 ad=104.4 as=110.2 pd=730.4 ps=771 $ gm/ID 8.5, 1 mA; VDSAT near 0.2 V keeps ro up at 1.71 V and 85 C
