@@ -30,6 +30,10 @@ SWEEP = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 OUTPUT_BAND = (10e6, 300e6)
 FIT_BAND = (1e6, 1e9)
 INPUT_BAND = (1e3, 10e6)
+GAIN_BAND = (1e6, 300e6)
+# gain codes below full gain, each fitted with one gain on the code-6 shape
+CODES = (5, 4, 3, 2, 1, 0)
+SELECT_HIGH = 1.8
 VOCM = re.compile(r"(?m)^\s*fit_vocm\s*=\s*(\S+)")
 
 
@@ -57,7 +61,7 @@ def run(sweep):
     top = probe.undefined_subckts(TOP_PATH.read_text(), netlist)
     deck = folder / "model_transistors.sp"
     deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist_path}"', top + body, ""]))
-    for name in ("model_ac.dat", "model_zout.dat", "model_tran.dat"):
+    for name in ("model_ac.dat", "model_zout.dat", "model_tran.dat", *(f"model_ac_code{code}.dat" for code in CODES)):
         (folder / name).unlink(missing_ok=True)
     log = spice.run_ngspice(deck)
 
@@ -74,6 +78,10 @@ def run(sweep):
     error = 20 * np.log10(model["gain100"] / transistors["gain100"])
     print(f"gain_error_db = {error:.4f}")
     print(f"gain_db = {20 * np.log10(model['gain50']):.3f}")
+    for code in CODES:
+        error = 20 * np.log10(model["codes"][code][1] / transistors["codes"][code])
+        print(f"gain_error_code{code}_db = {error:.4f}")
+        print(f"gain_code{code}_db = {20 * np.log10(model['codes'][code][0]):.3f}")
     print(f"hd3_dbc = {model['hd3'][0][1]:.2f}")
     print(f"transistors: {20 * np.log10(transistors['gain100']):.3f} dB at 100 MHz, HD3 {transistors['hd3']:.2f} dBc "
           f"at {1e3 * transistors['vpp']:.1f} mVppd; fit residual {transistors['residual']:.4f} dB rms")
@@ -114,9 +122,22 @@ def fitted(folder, vocm):
     k3 = model_fit.third_order(tone.hd3_dbc, tone.vpp, stage[0], stage[1])
 
     gain100 = abs(complex_at(TONE, frequency, ac["vod"]))
-    parameters = dict(gain=fit.gain, f_hp=fit.f_hp, f_0=fit.f_0, q=fit.q, f_z=fit.f_z, delay=fit.delay, k3=k3,
+
+    # one gain for each other code, on the code-6 shape, and the transistors' gain at 100 MHz
+    shape = model_fit.core_response(frequency, 1.0, fit.f_hp, fit.f_0, fit.q, fit.f_z, fit.delay)
+    gains, gains100 = {}, {}
+    for code in CODES:
+        other = read_wrdata(folder / f"model_ac_code{code}.dat")
+        if not np.array_equal(other["frequency"].real, frequency):
+            raise ValueError(f"model_ac_code{code}.dat: frequencies differ from model_ac.dat")
+        load_code = other["iload"] / (other["vod"] / 2)
+        core_code = other["vod"] / other["vpin"] / model_fit.output_stage(frequency, rout, cout, load_code)
+        gains[f"gain{code}"] = model_fit.code_gain(frequency, core_code, shape, GAIN_BAND)
+        gains100[code] = abs(complex_at(TONE, frequency, other["vod"]))
+
+    parameters = dict(gain=fit.gain, **gains, f_hp=fit.f_hp, f_0=fit.f_0, q=fit.q, f_z=fit.f_z, delay=fit.delay, k3=k3,
                       rcm=rcm, cin=cin, vocm=vocm, rout=rout, cout=cout)
-    transistors = dict(gain100=gain100, hd3=tone.hd3_dbc, vpp=tone.vpp, residual=fit.rms_error_db)
+    transistors = dict(gain100=gain100, codes=gains100, hd3=tone.hd3_dbc, vpp=tone.vpp, residual=fit.rms_error_db)
     return parameters, transistors
 
 
@@ -131,7 +152,8 @@ def behaviour(folder, header, card, swings):
              f'.include "{header}"', f'.include "{LANE}"', card,
              "VSIG vid 0 dc 0 ac 1 sin(0 0.02 100e6)",
              "XFE vid inp inn frontend",
-             "NDUT inp inn outp outn fitted",
+             "NDUT inp inn outp outn sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 fitted",
+             *(f"VSEL{line} sel_n{line} 0 0" for line in range(6)),
              "VDDL vddl 0 {vdd}",
              "XLOAD outp outn vddl limiter",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -140,6 +162,11 @@ def behaviour(folder, header, card, swings):
              "wrdata model_own_ac.dat vod",
              "let gain = abs(vod)",
              "meas ac g100 find gain at=100e6"]
+    # line k of the thermometer is high for codes up to 5 - k
+    for code in CODES:
+        lines += [f"alter vsel{line} dc = {SELECT_HIGH if line <= 5 - code else 0}" for line in range(6)]
+        lines += ["ac dec 20 1e6 10e9", "let vod = v(outp) - v(outn)", f"wrdata model_own_ac_code{code}.dat vod"]
+    lines += [f"alter vsel{line} dc = 0" for line in range(6)]
     for number, swing in enumerate(swings):
         lines += ["setplot ac1",
                   f"let amplitude = {swing / 2} / g100",
@@ -151,19 +178,24 @@ def behaviour(folder, header, card, swings):
     deck = folder / "model_behaviour.sp"
     deck.write_text("\n".join(lines))
     outputs = [folder / "model_own_ac.dat", *(folder / f"model_own_tran{number}.dat" for number in range(len(swings)))]
-    for output in outputs:
+    code_outputs = {code: folder / f"model_own_ac_code{code}.dat" for code in CODES}
+    for output in [*outputs, *code_outputs.values()]:
         output.unlink(missing_ok=True)
     spice.run_ngspice(deck)
 
     ac = read_wrdata(outputs[0])
     frequency = ac["frequency"].real
     gains = abs(complex_at([50e6, TONE], frequency, ac["vod"]))
+    codes = {}
+    for code, output in code_outputs.items():
+        other = read_wrdata(output)
+        codes[code] = abs(complex_at([50e6, TONE], other["frequency"].real, other["vod"]))
     hd3 = []
     for output in outputs[1:]:
         tran = read_wrdata(output)
         tone = sine_harmonics(tran["time"], tran["vod"], TONE, *SETTLED)
         hd3.append((tone.vpp, tone.hd3_dbc))
-    return dict(gain50=gains[0], gain100=gains[1], hd3=hd3)
+    return dict(gain50=gains[0], gain100=gains[1], codes=codes, hd3=hd3)
 
 
 if __name__ == "__main__":

@@ -58,5 +58,19 @@ wrdata model_zout.dat vod iload
 tran 5p 120n 0 5p
 let vod = v(outp) - v(outn)
 wrdata model_tran.dat vod
+
+* the other gain codes, response from the source and the load current
+foreach other 5 4 3 2 1 0
+  alterparam code = $other
+  reset
+  alter @vsig[acmag] = 1
+  alter @ioutp[acmag] = 0
+  alter @ioutn[acmag] = 0
+  ac dec 20 100 10e9
+  let vod = v(outp) - v(outn)
+  let vpin = v(inp) - v(inn)
+  let iload = (i(vldp) - i(vldn)) / 2
+  wrdata model_ac_code{$other}.dat vod vpin iload
+end
 .endc
 .end

@@ -43,14 +43,19 @@ CELL_ROLES = {
     "xm6?": "Ib sources M5, M6",
     "xm7": "mirror M7, M8",
     "xm8": "mirror M7, M8",
-    "xm11": "mirror cascodes M11, M12",
-    "xm12": "mirror cascodes M11, M12",
+    "xm11*": "mirror cascodes M11, M12",
+    "xm12*": "mirror cascodes M11, M12",
     "xm9": "loads M9, M10",
     "xm10": "loads M9, M10",
     "xmr?": "reference diode MR1, MR2",
     "xmt?": "CMFB bias MT1 to MT3",
     "xcmfb.*": "CMFB amplifier",
-    "xrs?": "Rs",
+    "xrs*": "Rs ladder",
+    "xsw?": "Rs ladder switches",
+    "xcw?": "Cs section switches and holding devices",
+    "xch??": "Cs section switches and holding devices",
+    "xg??": "select lines and steering gates",
+    "xsel?.*": "select lines and steering gates",
     "xrl*": "RL",
     "xrd*": "source resistors RD",
     "xrcm?": "Rcm",
@@ -216,7 +221,7 @@ def eye(run, folder):
     return [saved(figure, axes, folder / "eye.png")]
 
 
-MODEL_UNITS = {"gain": "V/V", "f_hp": "Hz", "f_0": "Hz", "q": "", "f_z": "Hz", "delay": "s", "k3": "1/V²",
+MODEL_UNITS = {"gain": "V/V", **{f"gain{code}": "V/V" for code in range(6)}, "f_hp": "Hz", "f_0": "Hz", "q": "", "f_z": "Hz", "delay": "s", "k3": "1/V²",
                "rcm": "Ω", "cin": "F", "vocm": "V", "rout": "Ω", "cout": "F"}
 
 

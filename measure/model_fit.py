@@ -7,7 +7,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 # model card parameters, in the order of the .model line
-PARAMETERS = ("gain", "f_hp", "f_0", "q", "f_z", "delay", "k3", "rcm", "cin", "vocm", "rout", "cout")
+PARAMETERS = ("gain", "gain0", "gain1", "gain2", "gain3", "gain4", "gain5",
+              "f_hp", "f_0", "q", "f_z", "delay", "k3", "rcm", "cin", "vocm", "rout", "cout")
 
 
 class FitError(ValueError):
@@ -88,6 +89,23 @@ def fit_response(frequency, response, band=(1e6, 1e9)):
     gain, f_0, q, f_z, delay = np.exp(best.x)
     error = 20 * np.log10(np.abs(core_response(frequency, gain, f_hp, f_0, q, f_z, delay) / response))
     return Response(float(gain), f_hp, float(f_0), float(q), float(f_z), float(delay), float(np.sqrt(np.mean(error ** 2))))
+
+
+def code_gain(frequency, response, shape, band=(1e6, 300e6)):
+    """The gain that best scales a fitted shape onto the response of another gain code.
+
+    The shape is the code-6 fit with unit gain; the gain is the geometric mean of
+    |response| / |shape| over band, which is the least-squares fit in dB.
+    """
+    frequency, response = _checked_pair(frequency, response, "response")
+    _, shape = _checked_pair(frequency, shape, "shape")
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"only {np.count_nonzero(inside)} points between {band[0]:g} and {band[1]:g} Hz")
+    magnitude, reference = np.abs(response[inside]), np.abs(shape[inside])
+    if np.any(magnitude <= 0) or np.any(reference <= 0):
+        raise FitError("a response or shape of zero in the band")
+    return float(np.exp(np.mean(np.log(magnitude / reference))))
 
 
 def shunt_rc(frequency, admittance, band):

@@ -58,7 +58,7 @@ class FakeRun:
             (spec / "model" / corner).mkdir(parents=True)
             (spec / "model" / corner / "hd3_amplitude.dat").write_text((CASES / "hd3_amplitude.dat").read_text())
             (spec / "model" / corner / "model.params").write_text(
-                ".model fitted postamp gain=7.9 f_hp=19400 f_0=6.9e+08 q=0.72 f_z=1e+09 delay=2.2e-10 k3=0.2 "
+                ".model fitted postamp gain=7.9 gain0=0.99 gain1=1.4 gain2=1.98 gain3=2.8 gain4=3.95 gain5=5.6 f_hp=19400 f_0=6.9e+08 q=0.72 f_z=1e+09 delay=2.2e-10 k3=0.2 "
                 f"rcm=36700 cin=1.55e-13 vocm=1.19 rout={375 if corner == 'tt' else 391} cout=4.86e-13\n")
             (spec / "settling" / f"{corner}_sample_1").mkdir(parents=True)
             (spec / "settling" / f"{corner}_sample_1" / "settling.dat").write_text((CASES / "settling.dat").read_text())

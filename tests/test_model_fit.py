@@ -106,15 +106,48 @@ class ThirdOrder(unittest.TestCase):
 
 class ModelCard(unittest.TestCase):
     def test_every_parameter_needed(self):
-        values = dict(KNOWN, k3=0.3, rcm=35e3, cin=1e-13, vocm=1.2, rout=400, cout=1.5e-13)
+        codes = {f"gain{code}": 7.5 * 10 ** ((3 * code - 18) / 20) for code in range(6)}
+        values = dict(KNOWN, **codes, k3=0.3, rcm=35e3, cin=1e-13, vocm=1.2, rout=400, cout=1.5e-13)
         card = model_fit.model_card("fitted", values)
         self.assertTrue(card.startswith(".model fitted postamp gain=7.5 "))
         del values["cout"]
         with self.assertRaises(model_fit.FitError):
             model_fit.model_card("fitted", values)
         with self.assertRaises(model_fit.FitError):
-            model_fit.model_card("fitted", dict(KNOWN, k3=math.nan, rcm=1, cin=0, vocm=1, rout=1, cout=0))
+            model_fit.model_card("fitted", dict(KNOWN, **codes, k3=math.nan, rcm=1, cin=0, vocm=1, rout=1, cout=0))
 
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CodeGain(unittest.TestCase):
+    SHAPE = model_fit.core_response(FREQUENCY, **dict(KNOWN, gain=1))
+
+    def test_scaled_shape_gives_its_gain(self):
+        for gain in (0.71, 2.0, 7.5):
+            response = gain * self.SHAPE
+            self.assertAlmostEqual(model_fit.code_gain(FREQUENCY, response, self.SHAPE), gain, delta=gain * 1e-9)
+
+    def test_peaking_in_band_moves_the_gain_a_little_only(self):
+        # a response 1 dB up over the top third of the band, in dB mean
+        bump = np.where(FREQUENCY > 100e6, 10 ** (1 / 20), 1.0)
+        gain = model_fit.code_gain(FREQUENCY, 2.0 * bump * self.SHAPE, self.SHAPE)
+        self.assertGreater(gain, 2.0)
+        self.assertLess(gain, 2.0 * 10 ** (0.3 / 20))
+
+    def test_half_and_double_in_both_orders(self):
+        half = model_fit.code_gain(FREQUENCY, 0.5 * self.SHAPE, self.SHAPE)
+        double = model_fit.code_gain(FREQUENCY, self.SHAPE, 0.5 * self.SHAPE)
+        self.assertAlmostEqual(half, 0.5, places=9)
+        self.assertAlmostEqual(double, 2.0, places=9)
+
+    def test_garbled_inputs_fail(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.code_gain(FREQUENCY, self.SHAPE[:-1], self.SHAPE)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.code_gain(FREQUENCY, np.where(FREQUENCY > 1e7, np.nan, self.SHAPE), self.SHAPE)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.code_gain(FREQUENCY, 0 * self.SHAPE, self.SHAPE)
+        with self.assertRaises(model_fit.FitError):
+            model_fit.code_gain(FREQUENCY[:5], self.SHAPE[:5], self.SHAPE[:5])
