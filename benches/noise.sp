@@ -32,5 +32,14 @@ setplot noise3
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* input-referred noise at 10 MHz at the other gain codes, for the datasheet
+foreach other 5 4 3 2 1 0
+  alterparam code = $other
+  reset
+  noise v(outp, outn) vsig lin 1 10e6 10e6
+  let input_nv = 1e9 * inoise_spectrum
+  echo "input_code{$other}_nv = $&input_nv"
+end
 .endc
 .end
