@@ -311,3 +311,91 @@ phase margins, HD3 (-54.5 dBc worst, about 10 dB worse than before because
 the signal current doubled against Ib), start-up at five corners and six
 crossings, the servo's recovery after an en cycle, the keepers' effect on
 start-up and offset, and the netlists' junction areas.
+
+Third review: gain step and control logic
+-----------------------------------------
+
+Before the gain step was designed, its plan and the control logic's were read
+by two reviewers who had no part in them, one hunting faults in ordinary
+operation and against the budgets, the other at limits, errors and mode
+changes, by hand calculation from the netlists and the kit's model files. No
+simulation was run for the review. Findings 24 and 25 belong to the control
+logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - A 40-unit Rs ladder cannot stay flat: at code 0 Rs of 4 kΩ allows
+       about 74 fF across Rs, while the Y nodes, the string and the open
+       outer switch put about 100 fF there, so the zero falls to about
+       400 MHz and the flatness reaches 0.7 to 1 dB.
+     - high
+     - The ladder ends at 20 units (codes 6 to 2). Codes 1 and 0 steer 3 of
+       21 and then 6 of 24 cascode fingers of each side to the opposite
+       output, which hangs nothing across Rs and keeps each output's 24
+       fingers of drain. Cs is split into a fixed part and four switched
+       sections. A capacitance budget at every code is in the design notes.
+     - ``flatness``, ``flatness_codes``, ``bandwidth``, ``bandwidth_codes``
+   * - 19
+     - The switch on-resistance was budgeted at ss_cold and in one cell,
+       while it is highest at ss_hot and cell 2 has a closed switch too:
+       the 18 dB gain would fall by about 0.58 dB.
+     - medium
+     - The series switch is sized at ss_hot and 1.71 V, both cells are
+       counted against the gain rows, and the switches sit in isolated
+       p-wells tied to the string's centre.
+     - ``gain``, ``gain_range`` at code 6; the gain rows at every code
+   * - 20
+     - Odd unit counts cannot sit symmetrically about the centre: a closed
+       switch off the centre passes its gate capacitance's supply current
+       differentially, and psrr_nominal falls from 66 to about 47 dB.
+     - medium
+     - Half units (four strips in parallel) put every tap pair symmetric
+       about the centre.
+     - ``psrr_nominal``, ``psrr_nominal_code0``
+   * - 21
+     - Added area over budget: 35 more units and poly holding resistors
+       would take 24 to 68 % of the cell.
+     - medium
+     - The shorter ladder of finding 18 and MOS holding devices of finding
+       22.
+     - the drawn cell's area in signoff's figures
+   * - 22
+     - No poly resistor can hold an open Cs section: 100 kΩ shunts Rs in the
+       band, 1 MΩ hangs about 75 fF at each end.
+     - medium
+     - Each inner node is held by a minimum NMOS held off, about 1 GΩ of
+       leakage and 1 fF, to the string's centre.
+     - ``flatness_codes``; the ac sweep from 100 Hz
+   * - 23
+     - An undriven select bus gives 0 dB.
+     - low
+     - The lines are active low at the cell, each through an inverter on
+       vdd with a weak pull-down at its input, so an open pin gives 18 dB.
+     - ``gain_undriven``
+   * - 24
+     - A write of 7 steps to a dead code or never settles, and 6 − 7 wraps.
+     - low
+     - Not built yet: the control logic clamps 7 to 6 at the write.
+     - the logic testbench, not built yet
+   * - 25
+     - Reset in operation bypasses the soft step: an 18 dB step and about
+       15 mV of offset from code 0.
+     - low
+     - Not built yet: rst_n is a power-on reset, and a running lane writes 6.
+     - the reset test and the offset-after-step row, not built yet
+   * - 26
+     - The CPU budget left out most new runs, so CI would take 29 to 42
+       minutes.
+     - medium
+     - The per-code gains come from one ac run per code inside the model
+       bench, the noise at every code from the noise bench's own run, and
+       the flatness at the inner codes is left to a make target.
+     - CI time in the closing records of the run
