@@ -7,7 +7,7 @@ BENCHES := ac eye hd3 psrr power startup settling fvf_loop cmfb_loop servo_loop 
 PACKAGES := numpy scipy gdstk matplotlib
 RUN ?= build/signoff/postamp
 
-.PHONY: all deps tables sizing layout model picture datasheet model-records typical test check signoff pending mirror-study crossed-study clean
+.PHONY: all deps tables sizing layout model picture datasheet model-records typical test check signoff pending mirror-study crossed-study flatness-codes clean
 
 all: typical
 
@@ -90,6 +90,11 @@ model-records: deps layout model
 # rows at the crossed corners, shortest benches only, on the schematic
 crossed-study:
 	@$(SIGNOFF) sim study/crossed_corners.toml ac op bias fvf_loop cmfb_loop servo_loop --samples 0 -j 3 | grep '^row'
+
+# flatness at the inner gain codes, tt over 3 supplies and 3 temperatures, extracted cell, recorded
+flatness-codes: layout model
+	@$(SIGNOFF) sim study/gain_codes.toml ac -j 3 | tee build/flatness-codes.log | grep '^row' > doc/flatness_codes.txt
+	@cat doc/flatness_codes.txt
 
 clean:
 	rm -rf build
