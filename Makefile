@@ -93,7 +93,7 @@ crossed-study:
 
 # flatness at the inner gain codes, tt over 3 supplies and 3 temperatures, extracted cell, recorded
 flatness-codes: layout model
-	@$(SIGNOFF) sim study/gain_codes.toml ac -j 3 | tee build/flatness-codes.log | grep '^row' > doc/flatness_codes.txt
+	@$(SIGNOFF) sim study/gain_codes.toml ac -j 3 | tee build/flatness-codes.log | grep '^ac \|^row' > doc/flatness_codes.txt
 	@cat doc/flatness_codes.txt
 
 clean:
