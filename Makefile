@@ -93,8 +93,9 @@ crossed-study:
 
 # flatness at the inner gain codes, tt over 3 supplies and 3 temperatures, extracted cell, recorded
 flatness-codes: layout model
-	@$(SIGNOFF) sim study/gain_codes.toml ac -j 3 | tee build/flatness-codes.log | grep '^ac \|^row' > doc/flatness_codes.txt
-	@cat doc/flatness_codes.txt
+	@$(SIGNOFF) sim study/gain_codes.toml ac -j 3 > build/flatness-codes.log; status=$$?; \
+	{ echo "Flatness at the inner gain codes: figures and rows printed by make flatness-codes on commit $$(git rev-parse --short HEAD)"; \
+	  grep '^ac \|^row' build/flatness-codes.log; } > doc/flatness_codes.txt; cat doc/flatness_codes.txt; exit $$status
 
 clean:
 	rm -rf build
