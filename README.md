@@ -115,7 +115,35 @@ either configuration, and prints `signoff/pending`.
 | inp, inn | in | 1.2 V common mode from the front end, 100 Ω differential source |
 | outp, outn | out | 1.2 V common mode, drives the limiting-stage input |
 | en | in | 1.8 V CMOS level, high runs the amplifier, low takes every current to zero |
+| sel_n0 to sel_n5 | in | 1.8 V CMOS select lines of the gain code, active low; each has a weak pull-down, so an undriven pin counts as low |
 | vdd, vss | supply | 1.71 to 1.89 V, ground |
+
+## Gain code
+
+The gain is set in cell 1 by a code from 0 to 6, which gives 3 × code dB.
+Cell 2 always runs at full gain. The select lines form a thermometer code, so
+each step of the code changes exactly one line and the gain moves
+monotonically. A low line leaves its element in the full-gain state, so all
+lines low, or undriven, give 18 dB.
+
+| Code | Gain | sel_n0 | sel_n1 | sel_n2 | sel_n3 | sel_n4 | sel_n5 | Cell 1 |
+|---|---|---|---|---|---|---|---|---|
+| 6 | 18 dB | 0 | 0 | 0 | 0 | 0 | 0 | Rs of 5 units |
+| 5 | 15 dB | 1 | 0 | 0 | 0 | 0 | 0 | Rs of 7 units |
+| 4 | 12 dB | 1 | 1 | 0 | 0 | 0 | 0 | Rs of 10 units |
+| 3 | 9 dB | 1 | 1 | 1 | 0 | 0 | 0 | Rs of 14 units |
+| 2 | 6 dB | 1 | 1 | 1 | 1 | 0 | 0 | Rs of 20 units |
+| 1 | 3 dB | 1 | 1 | 1 | 1 | 1 | 0 | Rs of 20 units, 3 of 21 cascode fingers steered to the other output |
+| 0 | 0 dB | 1 | 1 | 1 | 1 | 1 | 1 | Rs of 20 units, 6 of 24 cascode fingers steered |
+
+Codes 6 to 2 lengthen Rs, a string of 20 like units about its centre, in
+steps of √2: a closed switch shorts the span between two taps placed
+symmetrically about the centre, so its two ends sit at the differential
+virtual ground, and only the outermost closed switch is in series with Rs.
+Cs shrinks with it in switched sections, so that the peaking zero stays in
+place. Codes 1 and 0 leave Rs alone and steer a share of each mirror's
+current to the opposite output through cascode fingers that are otherwise
+off, so each output keeps its DC current and its drain capacitance.
 
 ## Files
 
