@@ -56,7 +56,7 @@ echo "input_mvpp = $&input_mvpp"
 alter @vsig[sin] = [ 0 $&amplitude 100e6 ]
 
 * 120 ns: 20 ns to settle and 10 periods
-tran 5p 120n 0 5p
+tran 10p 120n 0 10p
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 wrdata hd3.dat all

@@ -55,7 +55,7 @@ let iload = (i(vldp) - i(vldn)) / 2
 wrdata model_zout.dat vod iload
 
 * 300 mVppd at the output, 120 ns: 20 ns to settle and 10 periods
-tran 5p 120n 0 5p
+tran 10p 120n 0 10p
 let vod = v(outp) - v(outn)
 wrdata model_tran.dat vod
 
