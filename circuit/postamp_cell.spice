@@ -90,10 +90,10 @@ XRSN10 rsn9 rsn10 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 XRSN11 rsn10 rsc vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 
 * ladder switches, in isolated p-wells tied to the string's centre
-XSW6 t6p line0 t6n rsc sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=20.3 pd=124.6 ps=145.4 $ first guess, series switch at 18 dB
-XSW5 t5p line1 t5n rsc sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=6 ad=13.05 as=15.225 pd=93.5 ps=109.1 $ first guess
-XSW4 t4p line2 t4n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=62.3 ps=93.5 $ first guess
-XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=4 ad=6.525 as=9.79 pd=46.7 ps=70.1 $ first guess
+XSW6 t6p line0 t6n rsc sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ 9.5 ohm at ss_hot, series at 18 dB in both cells
+XSW5 t5p line1 t5n rsc sky130_fd_pr__nfet_01v8_lvt w=105 l=0.15 nf=7 ad=17.4 as=17.4 pd=122.3 ps=122.3 $ 13.5 ohm at ss_hot, under Rs(15 dB) / 50
+XSW4 t4p line2 t4n rsc sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ 19 ohm at ss_hot, under Rs(12 dB) / 50
+XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 24 ohm at ss_hot, under Rs(9 dB) / 50
 
 * Cs: a fixed part for 6 dB and a switched section for each ladder switch
 * Each section is two MIM capacitors with their bottom plates on the inner nodes, which sit at the
