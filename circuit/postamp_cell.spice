@@ -32,8 +32,8 @@ XM6A sn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=40 ad=43.5 as=45.67 
 XM6B xn ib sn vdd sky130_fd_pr__pfet_01v8 w=315 l=0.35 nf=30 ad=45.67 as=48.72 pd=323.7 ps=345.3 $ as XM5B
 
 * flipped voltage followers
-XM1 xp inp yp yp sky130_fd_pr__nfet_01v8 w=162 l=0.35 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1 $ gm/ID 16.6, 0.5 mA; wide for a low VGS, which lifts Y and gives M3 its headroom
-XM2 xn inn yn yn sky130_fd_pr__nfet_01v8 w=162 l=0.35 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1 $ as XM1
+XM1 xp inp yp yp sky130_fd_pr__nfet_01v8 w=148.5 l=0.35 nf=12 ad=21.53 as=25.12 pd=152 ps=177.3 $ gm/ID 16, 0.5 mA; its density lies between the cascode's at codes 2-6 and at code 0, so VDS7 - VDS3 stays within 11 mV
+XM2 xn inn yn yn sky130_fd_pr__nfet_01v8 w=148.5 l=0.35 nf=12 ad=21.53 as=25.12 pd=152 ps=177.3 $ as XM1
 XM3 yp xp s3 vss sky130_fd_pr__nfet_01v8 w=72 l=0.35 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ gm/ID 12.9, 0.5 mA; short and wide for a low VGS at X, which leaves the sources room at 1.71 V
 XM4 yn xn s4 vss sky130_fd_pr__nfet_01v8 w=72 l=0.35 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ as XM3
 
@@ -124,16 +124,16 @@ XCH3N c3n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 1:2 mirror with cascodes biased from the input common mode, so VDS7 = VY
 XM7 dp xp s7 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM3
 XM8 dn xn s8 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM4
-XM11 outp cmi dp dp sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ 18 of the 24 fingers of 2 x XM1; body on its own source as for XM1
+XM11 outp cmi dp dp sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ 18 of 24 fingers of 13.5 um; all 24 keep the old drain area on each output; body on its own source as for XM1
 XM12 outn cmi dn dn sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ as XM11
 * Steering cascodes: the other 6 fingers carry a share of each mirror's current to the opposite
 * output, 3/21 at code 1 and 6/24 at code 0, so each output keeps its 24 fingers of drain and its DC current.
-XM11E outn ge dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ 3 fingers
-XM11F outn gf dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ 3 fingers
-XM12E outp ge dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ as XM11E
-XM12F outp gf dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ as XM11F
+XM11E outn ge dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3 fingers, 3/21 of the current across at code 1
+XM11F outn gf dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3 fingers, with XM11E 6/24 across at code 0
+XM12E outp ge dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ as XM11E
+XM12F outp gf dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ as XM11F
 
-* steering gates: cmi when the line is high, vss when it is low
+* steering gates: cmi when the line is low (codes 1 and 0), vss when it is high
 XGEP ge line4 cmi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XGEN ge line4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XGFP gf line5 cmi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
