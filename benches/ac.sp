@@ -2,6 +2,7 @@ postamp ac: gain at 50 MHz, -3 dB bandwidth, flatness from 1 to 300 MHz, low-fre
 .include ../circuit/postamp.spice
 .include lane.spice
 .param code=6
+.param undriven=0
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
@@ -9,7 +10,15 @@ VSIG vid 0 dc 0 ac 1
 XFE vid inp inn frontend
 XDUT inp inn outp outn en sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 vdd 0 postamp
 VDVDD dvdd 0 {vdd}
-XSEL sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 dvdd 0 selector code={code}
+XSEL drive0 drive1 drive2 drive3 drive4 drive5 dvdd 0 selector code={code}
+* undriven = 1 opens cell 1's select pins, which leaves them to the cell's own pull-downs
+* ngspice refuses a braced parameter in .if, so the pins are opened by 1 Pohm in the bench.
+RSEL0 drive0 sel_n0 {undriven == 1 ? 1e15 : 1}
+RSEL1 drive1 sel_n1 {undriven == 1 ? 1e15 : 1}
+RSEL2 drive2 sel_n2 {undriven == 1 ? 1e15 : 1}
+RSEL3 drive3 sel_n3 {undriven == 1 ? 1e15 : 1}
+RSEL4 drive4 sel_n4 {undriven == 1 ? 1e15 : 1}
+RSEL5 drive5 sel_n5 {undriven == 1 ? 1e15 : 1}
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 

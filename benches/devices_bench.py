@@ -67,6 +67,7 @@ def run(name):
     top = probe.undefined_subckts(top_text, netlist)
     title, *body = deck_text.splitlines()
     body = spice.anchored_includes("\n".join(body), [bench.deck.parent], leave_out=[TOP_PATH])
+    body = spice.with_code(body, spice.gain_code())
     body = devices.renamed_vectors(body, maps)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist_path}"', top + body, ""]))

@@ -69,6 +69,7 @@ def run(name, top_path, harness_path):
     header = Path(spice.environment("SIGNOFF_HEADER")).resolve()
     netlist_path = Path(spice.environment("SIGNOFF_NETLIST")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    code = spice.gain_code()
     chosen = LOOPS[name]
     cell, nets, modes = chosen.cell, chosen.nets, chosen.modes
     folder.mkdir(parents=True, exist_ok=True)
@@ -101,6 +102,7 @@ def run(name, top_path, harness_path):
         deck.write_text("\n".join([
             f"* {name} loop of {instance} at {corner or 'the given corner'}",
             ".param " + " ".join(f"vinj_{net}=0 iinj_{net}=0" for net in nets),
+            f".param code={code}",
             f'.include "{header}"',
             f'.include "{netlist_path}"',
             f'.include "{probed_path}"',

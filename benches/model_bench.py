@@ -54,6 +54,7 @@ def run(sweep):
     netlist = netlist_path.read_text()
     title, *body = TRANSISTORS.read_text().splitlines()
     body = spice.anchored_includes("\n".join(body), [TRANSISTORS.parent], leave_out=[TOP_PATH])
+    body = spice.with_code(body, spice.gain_code())
     top = probe.undefined_subckts(TOP_PATH.read_text(), netlist)
     deck = folder / "model_transistors.sp"
     deck.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist_path}"', top + body, ""]))

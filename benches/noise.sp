@@ -32,5 +32,14 @@ setplot noise3
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum onoise_spectrum
+
+* input-referred noise at 10 MHz at every gain code
+foreach code_number 0 1 2 3 4 5 6
+  alterparam code = $code_number
+  reset
+  noise v(outp, outn) vsig lin 1 10e6 10e6
+  let code_nv = 1e9 * inoise_spectrum
+  echo "input_nv_code$code_number = $&code_nv"
+end
 .endc
 .end

@@ -17,6 +17,7 @@ class SimulationError(RuntimeError):
     pass
 
 
+CODE_CARD = re.compile(r"(?im)^(\s*\.param\s+code\s*=\s*)\S+(.*)$")
 INCLUDE_CARD = re.compile(r"(?im)^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\s\"']+)\2(.*)$")
 
 
@@ -47,6 +48,28 @@ def environment(name):
     if not value:
         raise ValueError(f"${name} is not set")
     return value
+
+
+def gain_code(default=6):
+    """The gain code of a command bench's run: $SIGNOFF_CODE where signoff sets it, else default."""
+    value = os.environ.get("SIGNOFF_CODE", "").strip()
+    if not value:
+        return default
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError(f"$SIGNOFF_CODE is not a number: {value!r}") from None
+    if number != int(number) or not 0 <= number <= 6:
+        raise ValueError(f"$SIGNOFF_CODE is not a gain code from 0 to 6: {value!r}")
+    return int(number)
+
+
+def with_code(text, code):
+    """A deck's text with its one `.param code=` card set to code."""
+    text, count = CODE_CARD.subn(rf"\g<1>{code}\g<2>", text)
+    if count != 1:
+        raise ValueError(f"a deck needs exactly one .param code card, has {count}")
+    return text
 
 
 def log_errors(text):

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -44,6 +45,31 @@ class NgspiceTest(unittest.TestCase):
             self.assertNotIn("top.spice", dropped)
             with self.assertRaises(ValueError):
                 spice.anchored_includes(".include missing.spice\n", [first, second])
+
+    def test_gain_code_from_environment(self):
+        old = os.environ.pop("SIGNOFF_CODE", None)
+        try:
+            self.assertEqual(spice.gain_code(), 6)
+            for value, code in (("3", 3), ("0.0", 0), (" 6 ", 6)):
+                os.environ["SIGNOFF_CODE"] = value
+                self.assertEqual(spice.gain_code(), code)
+            for value in ("7", "-1", "2.5", "three"):
+                os.environ["SIGNOFF_CODE"] = value
+                with self.assertRaises(ValueError):
+                    spice.gain_code()
+        finally:
+            os.environ.pop("SIGNOFF_CODE", None)
+            if old is not None:
+                os.environ["SIGNOFF_CODE"] = old
+
+    def test_with_code(self):
+        deck = "* deck\n.param code=6\nXSEL a b selector code={code}\n"
+        self.assertIn(".param code=2\n", spice.with_code(deck, 2))
+        self.assertIn("code={code}", spice.with_code(deck, 2))
+        with self.assertRaises(ValueError):
+            spice.with_code("* deck\n", 2)
+        with self.assertRaises(ValueError):
+            spice.with_code(deck + ".PARAM code = 5\n", 2)
 
 
 if __name__ == "__main__":
