@@ -627,3 +627,191 @@ of wall time and about 8,900 CPU-seconds (hd3 2,280, eye 1,490, settling
 three cores beside it for most of that time, so these figures are high. The
 slowest single run was startup at ss_hot, 215 s; a model bench run took
 about 80 s and a settling run about 14 s.
+
+Gain step
+---------
+
+The gain step is taken in cell 1 alone. Codes 6 to 2 switch the Rs ladder
+(5, 7, 10, 14 and 20 units) and its Cs sections, and codes 1 and 0 steer 3 of
+21 and then 6 of 24 cascode fingers to the opposite output. The figures here
+are on the schematic at the sizes now committed, unless a run says otherwise.
+"Dev run" decks take the corner header of a signoff sim run and the circuit
+of the work tree.
+
+Ladder switches over their budget at ss_hot
+    The first sizes (XSW6 at 120 µm) gave 11.8 Ω for XSW6 at ss_hot and 15.8,
+    23.6 and 31.6 Ω for XSW5 to XSW3 (dev run, .op at each switch's code, 1/gds
+    of the switch that is in series). The gate sees only 1.20 V, because Y sits
+    at 0.51 V at ss_hot and 1.71 V. The widths were scaled to 150, 105, 75 and
+    60 µm (15 µm fingers), which gave 9.5, 13.5, 18.9 and 23.6 Ω at ss_hot and
+    5.2, 7.5, 10.5 and 13.1 Ω at ss_cold, against 10, 14, 20 and 28 Ω. Cell
+    2's XSW6 reads 9.3 Ω in the same run.
+
+Mirror VDS at codes 2 to 6
+    With 18 of the 24 cascode fingers carrying the whole mirror current, the
+    cascode's VGS rose and VDS7 - VDS3 read -13 mV at tt and -16.3 mV at ff_hot
+    in both cells (dev runs, .op at the five corners), against the row's 20 mV.
+    Cell 2 sits there at every code, because its steering fingers are never on.
+    At code 0 all 24 fingers conduct and the skew is +4.8 mV. Widening the
+    cascode would have added drain area on cell 1's outputs, so the followers
+    were narrowed instead, from 162 to 148.5 µm in the same 12 fingers. Their
+    current density now lies between the cascode's at codes 2 to 6 and at code
+    0, and the skew reads -10.0 mV (codes 2 to 6) and +11.1 mV (code 0) at
+    ff_hot, the worst corner. Cell 2's M3 keeps 221 mV of VDS - VDSAT at ff_hot.
+
+Cs over-peaked at the low codes
+    With the first sizes the flatness at tt was 0.53 dB at code 6 and 1.49 dB
+    at codes 2 to 0, all of it peaking (dev runs). At 20 units Rs is four times
+    as sensitive to capacitance as at 5, and the string and the open sections
+    alone already give about 80 fF across Rs there. The fixed part was cut to
+    two 1.95 µm squares (18 fF), and each section was then sized in turn, from
+    code 3 to code 6, for the same peaking at tt (0.204 to 0.216 dB at 1.8 V
+    and 27 °C), which puts the worst flatness over 3 V × 3 T at 0.31 to 0.34 dB
+    at codes 0, 2 and 6.
+
+Cs switches and the level of the inner plates
+    In the simulator the inner plates of a section sit at 0 V, held by the
+    junctions' gmin, while on silicon the held-off device's leakage from rsc
+    pulls them up toward 0.5 V. With the plates at rsc the on-resistance of
+    the first XCW sizes doubled (183 Ω for XCW6 at ss_hot), which would put the
+    section's pole at 5 GHz. The switches were sized for plates at rsc (dev run
+    with 1 MΩ from each plate to rsc): 82, 113, 129 and 139 Ω at ss_hot, which
+    with the sections at the high capacitance corner (166, 126, 95 and 85 fF)
+    puts the poles at 11.8, 11.2, 13.0 and 13.5 GHz. The larger switches added
+    about 24 fF across Rs at code 2 when open, so the fixed part was retuned
+    from 3 µm to 1.95 µm squares.
+
+Step sizes
+    The steps of the ladder come out 0.1 to 0.3 dB short of the resistor
+    ratios, because the FVF's own Y impedance adds to Rs, and the steering
+    steps come out 0.15 to 0.3 dB long. Every step stays within 3.0 ± 0.5 dB
+    (see the results below).
+
+Select pins left open in the ac bench
+    ngspice refuses a braced parameter in .if, and signoff refuses a parameter
+    that the deck never uses in braces. The ac bench therefore opens cell 1's
+    select pins through a 1 PΩ resistor each when undriven is 1.
+
+Capacitance across Rs
+~~~~~~~~~~~~~~~~~~~~~
+
+The network between the Y nodes (the ladder, its switches, Cs, the sections,
+the Cs switches and the holding devices) was simulated alone at tt, with the
+lines set by the code, both Y nodes at 0.47 V and a differential drive at
+100 MHz; R and C are the real and imaginary parts of its admittance. Parts
+were taken out one at a time to split C. Codes 1 and 0 have the network of
+code 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - R (Ω)
+     - Cs and sections (fF)
+     - String and switches (fF)
+     - Y nodes (fF)
+     - Whole (fF)
+     - Rs·C (ps)
+     - Against code 6
+   * - 6
+     - 499.5
+     - 439.4
+     - 2.4
+     - 16
+     - 458
+     - 228.7
+     - 1.000
+   * - 5
+     - 699.5
+     - 300.5
+     - 7.7
+     - 16
+     - 324
+     - 226.8
+     - 0.992
+   * - 4
+     - 999.0
+     - 193.6
+     - 20.7
+     - 16
+     - 230
+     - 230.1
+     - 1.006
+   * - 3
+     - 1396.2
+     - 111.9
+     - 38.4
+     - 16
+     - 166
+     - 232.2
+     - 1.015
+   * - 2, 1, 0
+     - 1969.6
+     - 39.8
+     - 60.1
+     - 16
+     - 116
+     - 228.3
+     - 0.998
+
+"Cs and sections" holds the fixed part (17.6 fF) and every section, on or
+open. The Y nodes' share is the value at which the five codes, whose peaking
+is the same at tt, give the same Rs·C. A device estimate of M1 and M3 at
+their operating point (inp moving with Y, xp held) gives 95 fF a node, 48 fF
+across Rs, and would put code 2 at 1.19 of code 6. That estimate leaves out
+the current that M1's gate-source capacitance (about 300 fF) carries from the
+input into Y, which works against the Y node's own capacitance, so we take the
+fitted value.
+
+On cell 1's outputs, the steering fingers replace main fingers, so each output
+keeps the drain area of 24 fingers. The cascode drain capacitance (the devices
+on one output at their operating point, AC at 100 MHz with every other
+terminal held) is 184.0 fF at codes 2 to 6 and 184.1 fF at codes 1 and 0,
+against 181.7 fF for the old 24-finger cascode at tt, and 197.9 to 198.1 fF
+against 195.0 fF at ss_hot. That is 2.3 to 3.1 fF more, within the 10 fF
+budget. Nothing else of the gain step loads the outputs.
+
+Results at the committed sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure comes from ``signoff sim signoff/postamp.toml BENCH --schematic -j 2``
+with the corners and parameters named. They are schematic figures. The
+extraction will add capacitance at Y and on the outputs, and Cs is retuned
+on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Gain, codes 6 to 0, five corners
+     - 17.39 to 17.91, 6.11 to 6.50 (code 2), -0.33 to 0.03 (code 0) dB
+     - steps, all corners
+   * - Worst step
+     - 3.225 to 3.278 dB (ff_hot, code 0 to 1)
+     - steps, all corners
+   * - Gain less 3 × code
+     - -0.61 to +0.50 dB
+     - steps, all corners
+   * - Bandwidth, codes 0, 2 and 6
+     - 677 MHz at worst (ss_hot, code 6), 753 (code 0)
+     - ac, all corners, code 0, 2, 6
+   * - Flatness, tt over 3 V × 3 T
+     - 0.337 (code 0), 0.335 (code 2), 0.307 (code 6) dB
+     - ac, tt, code 0, 2, 6
+   * - HD3 at 300 mVppd, codes 0 and 2
+     - -53.65 dBc (ss_cold, code 0), signal headroom 121 mV
+     - hd3, ss_cold and ff_hot, code 0, 2
+   * - FVF phase margin, codes 0, 2 and 6
+     - 67.1° (ss_cold, code 2)
+     - fvf_loop, tt and ss_cold
+   * - Supply rejection at 10 MHz, code 0, no mismatch
+     - 63.5 dB
+     - psrr, tt, code 0, samples 0
+   * - Mirror VDS skew, code 0
+     - 9.6 mV
+     - op, tt, code 0, samples 0
+   * - Gain with every select pin open
+     - 17.39 to 17.91 dB
+     - ac, all corners, undriven 1
