@@ -223,7 +223,7 @@ def eye(run, folder):
     return [saved(figure, axes, folder / "eye.png")]
 
 
-MODEL_UNITS = {"gain": "V/V", "f_hp": "Hz", "f_0": "Hz", "q": "", "f_z": "Hz", "delay": "s", "k3": "1/V²",
+MODEL_UNITS = {"gain": "V/V", **{f"gain{code}": "V/V" for code in range(6)}, "f_hp": "Hz", "f_0": "Hz", "q": "", "f_z": "Hz", "delay": "s", "k3": "1/V²",
                "rcm": "Ω", "cin": "F", "vocm": "V", "rout": "Ω", "cout": "F"}
 
 
