@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -33,6 +34,11 @@ FLATNESS_SHOWN_HZ = 400e6
 FLATNESS_RANGE_DB = (-1.0, 1.0)
 STYLES = ("dotted", "solid", "dashdot", "dashed")
 CONTRIBUTOR_SHARE = 0.01
+CODES = range(7)
+FULL_CODE = 6
+FLATNESS_CODES = (0, 2, 6)
+HD3_CODES = (0, 2, 6)
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 CELL_ROLES = {
     "xm1": "input followers M1, M2",
@@ -287,7 +293,71 @@ def settling(run, folder):
     return [saved(figure, bottom, folder / "settling.png")]
 
 
-CURVES = {"gain": gain, "flatness": flatness, "psrr": psrr, "noise": noise, "eye": eye, "hd3": hd3, "settling": settling,
+def codes(run, folder):
+    """Gain against frequency at every code, and the table of figures at each code."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for code in reversed(CODES):
+        waves = run.waves("ac", code_point(run.typical, code), "ac.dat")
+        axes.semilogx(waves["frequency"], waves["gain"], label=f"code {code}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Differential gain (dB)")
+    axes.set_title(f"Differential gain at every gain code, {run.typical} ({run.netlist})")
+    axes.legend(fontsize="small", ncol=2)
+    path = saved(figure, axes, folder / "codes.png")
+
+    table = code_table(run)
+    table_path = folder / "gain_codes.rst"
+    table_path.write_text(table)
+    return [path, table_path]
+
+
+def code_point(corner, code, **at):
+    """Folder name of a run at a gain code; code 6 runs without the code parameter."""
+    parts = [corner] if code == FULL_CODE else [corner, f"code_{code}"]
+    parts += [f"{name}_{value:g}" for name, value in at.items()]
+    return "_".join(parts)
+
+
+def printed(run, bench, point, name):
+    """The last value that a run printed as 'name = number'."""
+    log = "run.log" if (run.out / "spec" / bench / point / "run.log").is_file() else "command.log"
+    found = [match[2] for match in map(FIGURE_LINE.match, run.file(bench, point, log).read_text().splitlines())
+             if match and match[1] == name]
+    if not found:
+        raise CurveError(f"{bench}/{point}/{log}: no figure {name}")
+    return float(found[-1])
+
+
+def code_table(run):
+    """Gain, step, bandwidth, flatness, HD3 and noise at each code, as a reStructuredText list-table."""
+    row = next((row for row in run.config.rows if row.name == "flatness"), None)
+    if row is None or sorted(row.at) != ["temp", "vdd"]:
+        raise CurveError("the configuration has no flatness row with at-points of vdd and temp")
+    grid = [dict(temp=temperature, vdd=supply) for temperature in _listed(row.at["temp"]) for supply in _listed(row.at["vdd"])]
+
+    gains = {code: printed(run, "ac", code_point(run.typical, code), "gain_db") for code in CODES}
+    lines = [f".. list-table:: Figures at each gain code ({run.netlist}; gain and noise at {run.typical}, "
+             "bandwidth and HD3 the worst of the five corners)", "   :header-rows: 1", "",
+             "   * - Code", "     - Gain (dB)", "     - Step from the code below (dB)", "     - Bandwidth (MHz)",
+             "     - Flatness (dB)", "     - HD3 at 300 mVppd (dBc)", "     - Noise at 10 MHz (nV/√Hz)"]
+    for code in reversed(CODES):
+        step = f"{gains[code] - gains[code - 1]:.2f}" if code > 0 else "-"
+        bandwidth = min(printed(run, "ac", code_point(corner, code), "bw_mhz") for corner in run.corners)
+        if code in FLATNESS_CODES:
+            flatness = f"{max(printed(run, 'ac', code_point(run.typical, code, **point), 'flatness_db') for point in grid):.3f}"
+        else:
+            flatness = f"{printed(run, 'ac', code_point(run.typical, code), 'flatness_db'):.3f} (1.8 V, 27 °C only)"
+        if code in HD3_CODES:
+            hd3 = f"{max(printed(run, 'hd3', code_point(corner, code), 'hd3_dbc') for corner in run.corners):.1f}"
+        else:
+            hd3 = "not run"
+        noise = printed(run, "noise", run.typical, "input_nv" if code == FULL_CODE else f"input_nv_code{code}")
+        lines += [f"   * - {code}", f"     - {gains[code]:.2f}", f"     - {step}", f"     - {bandwidth:.0f}",
+                  f"     - {flatness}", f"     - {hd3}", f"     - {noise:.1f}"]
+    return "\n".join(lines) + "\n"
+
+
+CURVES = {"gain": gain, "codes": codes, "flatness": flatness, "psrr": psrr, "noise": noise, "eye": eye, "hd3": hd3, "settling": settling,
           "model": model_cards}
 
 

@@ -84,6 +84,27 @@ class FakeRun:
             f"onoise_spectrum = {total:.10e}\n")
         cells = devices.read_netlist(ROOT / "circuit" / "postamp_cell.spice") + (ROOT / "circuit" / "postamp_servo.spice").read_text()
         (noise / "cells.spice").write_text(cells)
+        (noise / "run.log").write_text("input_nv = 9.5\n" + "".join(f"input_nv_code{code} = {60 - 8 * code}\n" for code in range(6)))
+
+        # every code: the gain near 3 x code, the bandwidth lowest at ss_hot, flatness and HD3 worst away from tt
+        for corner, bandwidth, hd3 in (("tt", 700, -58.0), ("ss_hot", 520, -55.0), ("ff_cold", 640, -54.0)):
+            for code in range(7):
+                point = corner if code == 6 else f"{corner}_code_{code}"
+                gain = 3 * code + (0.1 if corner == "tt" else 0.3)
+                write_table(spec / "ac" / point / "ac.dat", ["frequency", "gain", "phase"],
+                            [frequency, gain + 0 * frequency, 0 * frequency])
+                (spec / "ac" / point / "run.log").write_text(
+                    f"gain_db             =  {gain:e}\ngain_db = {gain}\nbw_mhz = {bandwidth + 10 * code}\nflatness_db = 0.1\n")
+                (spec / "hd3" / point).mkdir(parents=True, exist_ok=True)
+                (spec / "hd3" / point / "command.log").write_text(f"hd3_dbc = {hd3 - code}\nvout_mvpp = 300\n")
+        for code in (0, 2):
+            for temperature in (27, 85):
+                for supply in (1.71, 1.8):
+                    point = spec / "ac" / f"tt_code_{code}_temp_{temperature}_vdd_{supply}"
+                    write_table(point / "ac.dat", ["frequency", "gain", "phase"], [frequency, 0 * frequency, 0 * frequency])
+                    (point / "run.log").write_text(f"flatness_db = {0.2 if temperature == 85 and supply == 1.71 else 0.05}\n")
+        for point in ("tt_temp_27_vdd_1.71", "tt_temp_27_vdd_1.8", "tt_temp_85_vdd_1.71", "tt_temp_85_vdd_1.8"):
+            (spec / "ac" / point / "run.log").write_text(f"flatness_db = {0.3 if point == 'tt_temp_27_vdd_1.8' else 0.15}\n")
 
     def main(self, *arguments):
         self.png = Path(self.temporary.name, "png")
@@ -116,6 +137,39 @@ class CurvesTest(unittest.TestCase):
         self.assertIn("   * - cell 1, input followers M1, M2\n     - 2.50\n     - 99.8\n", table)
         self.assertIn("   * - 1 other group\n     - 0.10\n     - 0.2\n", table)
         self.assertIn("   * - total\n     - 2.50\n     - 100.0\n", table)
+
+    def test_code_table(self):
+        code, _, errors = self.run.main("--curves", "codes")
+        self.assertEqual(code, 0, errors)
+        table = (self.run.png / "gain_codes.rst").read_text()
+        # code 6: gain at tt, 3 dB up from code 5, bandwidth of ss_hot, flatness worst of the grid, HD3 of ff_cold
+        self.assertIn("   * - 6\n     - 18.10\n     - 3.00\n     - 580\n     - 0.300\n     - -60.0\n     - 9.5\n", table)
+        self.assertIn("   * - 2\n     - 6.10\n     - 3.00\n     - 540\n     - 0.200\n     - -56.0\n     - 44.0\n", table)
+        self.assertIn("   * - 3\n     - 9.10\n     - 3.00\n     - 550\n     - 0.100 (1.8 V, 27 °C only)\n     - not run\n", table)
+        self.assertIn("   * - 0\n     - 0.10\n     - -\n     - 520\n", table)
+
+    def test_code_table_worst_in_either_order(self):
+        # the best corner made worst: the bandwidth and HD3 must follow it
+        log = self.run.out / "spec" / "ac" / "tt_code_1" / "run.log"
+        log.write_text(log.read_text().replace("bw_mhz = 710", "bw_mhz = 400"))
+        hd3 = self.run.out / "spec" / "hd3" / "tt_code_2" / "command.log"
+        hd3.write_text("hd3_dbc = -41.5\n")
+        code, _, errors = self.run.main("--curves", "codes")
+        self.assertEqual(code, 0, errors)
+        table = (self.run.png / "gain_codes.rst").read_text()
+        self.assertIn("   * - 1\n     - 3.10\n     - 3.00\n     - 400\n", table)
+        self.assertIn("     - 540\n     - 0.200\n     - -41.5\n", table)
+
+    def test_code_table_without_a_figure_fails(self):
+        log = self.run.out / "spec" / "noise" / "tt" / "run.log"
+        log.write_text(log.read_text().replace("input_nv_code3", "input_code3"))
+        code, _, errors = self.run.main("--curves", "codes")
+        self.assertEqual(code, 1)
+        self.assertIn("no figure input_nv_code3", errors)
+        (self.run.out / "spec" / "ac" / "ss_hot_code_4" / "run.log").unlink()
+        code, _, errors = self.run.main("--curves", "codes")
+        self.assertEqual(code, 1)
+        self.assertIn("ss_hot_code_4", errors)
 
     def test_missing_file_fails(self):
         (self.run.out / "spec" / "psrr" / "ff_cold" / "psrr.dat").unlink()
