@@ -57,7 +57,7 @@ let ib2_ua = mean(ib2[300,500])
 let istart_ua = mean(istart[300,500])
 let isupply_ua = mean(isupply[300,500])
 let itotal_ua = mean(itotal[300,500])
-let ib_match_pct = 100 * (ib2_ua - ib1_ua) / ib1_ua
+let ib_match_pct = 100 * abs(ib2_ua - ib1_ua) / ib1_ua
 let ib_line_pct = 100 * (mean(ib1[850,900]) - mean(ib1[650,700])) / ib1_ua
 let iref_line_pct = 100 * (mean(iref[850,900]) - mean(iref[650,700])) / iref_ua
 let ien_low_ua = mean(itotal[1300,1400])
