@@ -205,8 +205,9 @@ corners.
   ``vp``. Cascoding the branch that sets ``vnc`` fixed it.
 * After an en cycle at ss_cold the injector, then between ``vp`` and ``vn``,
   lost its gate drive when ``vn`` floated to 1.0 V, and the reference stayed
-  off. The detector's pull-down is now a copy of XM1 and XM1C, so it trips only
-  on real current, and two injectors pull ``vp`` and ``vpc`` to vss.
+  off. The detector's pull-down is now a copy of XM1 and XM1C (scaled to a
+  quarter of XM1, see Bandwidth under mismatch), so it trips only on real
+  current, and two injectors pull ``vp`` and ``vpc`` to vss.
 * With L = 0.5 µm cascodes at the edge of saturation the line regulation was
   0.6 %; L = 1 µm cascodes with 0.27 V across the mirror bring it to 0.2 %.
 * XM4C left saturation at ff_hot, where the low-VT wide-swing diode has only
@@ -214,6 +215,159 @@ corners.
   fixed it.
 * A regular-VT PMOS mirror, tried for more room in that diode, would not run
   at ss_cold and was dropped.
+
+Bandwidth under mismatch
+------------------------
+
+The first reference (K = 4, a 2.5 by 1 µm unit, an 8 by 1 µm PMOS mirror)
+held only 86 to 107 mV across Rb. The threshold mismatch of its pair (XM1
+against the four XM2 units) and of the mirror (XM3/XM4) then moved the
+reference current, the sinks copied it into both cells, and every gm moved
+with it. At ss_hot 3 of 20 samples had less than 500 MHz of bandwidth
+(484.7 MHz in sample 19 against 541.1 MHz without mismatch, signoff sim ac
+--corner ss_hot --samples 20 on commit 3e427be). The gain, a ratio of
+resistors, hardly moved. The bias bench on the same commit put the spread
+(sigma) of a sink at 9.5 % of its current at ss_hot, and the two cell sinks
+differed by up to 2.8 %, although sink_match passed because it ran without
+mismatch.
+
+A first-order model shows where the spread comes from. A threshold step d in
+the pair moves the reference by d / D, with D = VRb + 1/(gm/ID)2 -
+1/(gm/ID)1, which was only about 50 mV. An error e in the PMOS mirror moves
+the current in XM1, and so in the sinks, by e (VRb + 1/(gm/ID)2) / D, which
+was about 3e. On top of that come the sinks against XM1, (gm/ID) times their
+threshold difference. ``sizing/bias.py`` prints these terms.
+
+The fix works on all three:
+
+* K = 16 puts 148 mV across Rb at tt (113 mV at ss_cold) and raises D to
+  about 90 mV.
+* The unit is 12 by 6 µm at gm/ID 9.4 (72 µm²), and XM2 is 16 such units. At
+  a fixed gm/ID the current error of a mirror falls as 1/L, so the length,
+  not the inversion level, buys the match.
+* The PMOS mirror is 30 by 8 µm at gm/ID 6 (240 µm², a 0.6 % mirror error).
+  XMPC at l = 1.5 µm keeps 0.35 V across it.
+* The sinks are 5 and 10 units (360 and 720 µm²), and their gates form the
+  supply filter's capacitor behind 10 kΩ. XCFN is gone.
+* XMSTART and XMSTARTC are 0.42 by 2 µm (about 25 µA), and XMPD is a quarter
+  of XM1, so the injectors stay on up to about 4 µA.
+
+The sink current keeps its value at tt and its temperature behaviour (bias
+bench, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sink before (commit 3e427be)
+     - Sink after (commit 5671c10)
+   * - tt
+     - 49.95 µA
+     - 49.88 µA
+   * - ss_cold
+     - 34.92 µA
+     - 34.77 µA
+   * - ss_hot
+     - 46.51 µA
+     - 47.57 µA
+   * - ff_cold
+     - 51.65 µA
+     - 51.23 µA
+   * - ff_hot
+     - 71.10 µA
+     - 71.65 µA
+
+Tries that failed on the way, all in signoff sim runs on the work tree
+before commit 5671c10:
+
+* A 10 by 4 µm unit with the same mirror and K gave 548.6 MHz in the worst of
+  the 20 samples at ss_hot, but the two sinks then differed by up to 1.07 %
+  at ss_cold (bias --samples 20), over the 1 % of sink_match. The 12 by 6 µm
+  unit fixed it.
+* With the larger unit, 1440 µm² of sink gates behind a 28 kΩ filter
+  slowed the reference so much that the bias bench's pin
+  ramp, which starts 3 µs after the supply, read 4.1 % for sink_compliance at
+  ss_hot. The 10 kΩ filter resistor brought it to 0.7 %, but the startup
+  bench then read 7.7 % for the reference 2.1 µs after an en cycle at ss_hot
+  (iref_settled, limit 5 %). The stronger injectors and the smaller detector
+  copy fixed that.
+* A 15 by 4 µm mirror, tried for a faster start, hardly changed the settling
+  and widened the sink spread at ss_hot to 1.7 % (1.1 % with the final
+  mirror).
+* XM2 as eight 12 by 3 µm units settled faster, but the shorter length
+  moved the current at ff_hot by 3.5 % against tt, so XM2 stays at the unit's
+  length.
+
+The checks on commit 5671c10 (signoff sim on the work tree, extracted cell,
+the bias block and the servo schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Run
+   * - bandwidth_mismatch
+     - at least 500 MHz
+     - 543.2 MHz (sample 19, sigma 4.3 MHz)
+     - ac --corner ss_hot --samples 20
+   * - bandwidth, without mismatch
+     - at least 500 MHz
+     - 549.5 MHz (ss_hot) to 662.3 MHz (ff_cold)
+     - ac at the five corners
+   * - gain
+     - 16.5 to 19.5 dB
+     - 17.72 to 18.11 dB
+     - ac at the five corners
+   * - gain_range
+     - 16.5 to 19.5 dB
+     - 17.26 dB (ff, 85 °C, 1.71 V) to 18.23 dB
+     - ac at the five corners
+   * - flatness at tt
+     - at most 0.5 dB
+     - 0.204 dB (-40 °C, 1.89 V)
+     - ac at the five corners
+   * - sink_match
+     - at most 1 %
+     - 0.72 % (ss_cold, sample 8)
+     - bias --samples 20 at the five corners
+   * - sink_line, sink_compliance
+     - at most 2 %, 1 %
+     - 0.16 %, 0.26 %
+     - bias at the five corners
+   * - iref_settled, injector_off
+     - at most 5 %, 1 %
+     - 1.69 % (ss_hot), 4.2e-5 %
+     - startup at the five corners
+   * - enable_off
+     - at most 1 µA
+     - 0.027 µA (ff_hot)
+     - startup at the five corners
+   * - startup (gain)
+     - 16.5 to 19.5 dB
+     - 17.44 to 18.20 dB
+     - startup at the five corners
+   * - psrr
+     - at least 35 dB
+     - 46.8 dB (ff_hot, sample 19)
+     - psrr --corner tt,ff_hot --samples 20
+   * - psrr_nominal
+     - at least 50 dB
+     - 72.3 dB (ff_hot)
+     - psrr --corner tt,ff_hot
+   * - power at tt
+     - at most 18 mW
+     - 14.22 mW (85 °C, 1.89 V)
+     - power --corner tt
+   * - headroom rows
+     - as the rows
+     - dc 224.9 mV, follower 224.9 mV, CMFB 177.2 mV, sink 249.4 mV, servo tail 157.5 mV, 1.71 V dc 223.4 mV
+     - op --corner ss_cold,ff_hot
+   * - servo_pm
+     - at least 60°
+     - 81.5°
+     - servo_loop --corner tt
 
 Crossed corners
 ---------------

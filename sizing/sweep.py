@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 OUT = Path(__file__).resolve().parent.parent / "build" / "sizing"
-LENGTHS = [0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0]
+LENGTHS = [0.15, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0]
 # the low-VT PMOS has no model below 0.35 um
 SHORTEST = {"pfet_01v8_lvt": 0.35}
 SOURCE_BIAS = [0.0, 0.5]
