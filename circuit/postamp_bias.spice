@@ -51,7 +51,7 @@ XMPUEN sensetop enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 XMPU sense vnc sensetop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, about 1 uA while vnc is low
 XMPDC sense vnc sensefoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XM1C
 XMPD sensefoot vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of XM1, so the injectors stay on up to about 4 uA
-XMSTART vp sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 25 uA, for start-up within 2 us of the large gates
+XMSTART vp sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the former length, for start-up within 2 us of the large gates
 XMSTARTC vpc sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMSTART
 
 * disable

@@ -220,7 +220,7 @@ Bandwidth under mismatch
 ------------------------
 
 The first reference (K = 4, a 2.5 by 1 µm unit, an 8 by 1 µm PMOS mirror)
-held only 86 to 107 mV across Rb. The threshold mismatch of its pair (XM1
+held only about 86 mV across Rb at tt (``sizing/bias.py`` on commit 3e427be). The threshold mismatch of its pair (XM1
 against the four XM2 units) and of the mirror (XM3/XM4) then moved the
 reference current, the sinks copied it into both cells, and every gm moved
 with it. At ss_hot 3 of 20 samples had less than 500 MHz of bandwidth
@@ -249,7 +249,7 @@ The fix works on all three:
   XMPC at l = 1.5 µm keeps 0.35 V across it.
 * The sinks are 5 and 10 units (360 and 720 µm²), and their gates form the
   supply filter's capacitor behind 10 kΩ. XCFN is gone.
-* XMSTART and XMSTARTC are 0.42 by 2 µm (about 25 µA), and XMPD is a quarter
+* XMSTART and XMSTARTC are 0.42 by 2 µm (half the former length), and XMPD is a quarter
   of XM1, so the injectors stay on up to about 4 µA.
 
 The sink current keeps its value at tt and its temperature behaviour (bias
