@@ -149,13 +149,13 @@ off, so each output keeps its DC current and its drain capacitance.
 
 | Path | Contents |
 |---|---|
-| `circuit/` | the netlists: `postamp.spice` (top level), `postamp_cell.spice`, `postamp_cmfb.spice`, `postamp_bias.spice`, `postamp_servo.spice` |
-| `benches/` | ngspice decks, their post-processing, the front-end source and limiting-stage load (`lane.spice`), the loop-gain command bench, and the runner of the op and hd3 decks on the extracted cell |
+| `circuit/` | the netlists: `postamp.spice` (top level), `postamp_cell.spice`, `postamp_cmfb.spice`, `postamp_select.spice` (a select-line input), `postamp_bias.spice`, `postamp_servo.spice` |
+| `benches/` | ngspice decks, their post-processing, the front-end source, limiting-stage load and select-line drivers (`lane.spice`), the loop-gain command bench, the gain-step bench (`steps.py`), and the runner of the op and hd3 decks on the extracted cell |
 | `measure/` | measurement code: wave files, eye, harmonics, loop gain, netlist probe, device lookup by terminal nets |
 | `layout/` | the drawing library (`draw.py`), the unit cell's layout script, the fold of its extraction, and the picture script |
 | `sizing/` | gm/ID tables built from ngspice sweeps (into `build/sizing`), and the sizing of each block |
 | `signoff/` | the sign-off configurations (`postamp.toml` for every row, `postamp_cell.toml` for the drawn cell), the locked limits and the open items |
-| `study/` | configurations for studies that CI does not run (`make mirror-study`, `make crossed-study` for 24 crossed corners) |
+| `study/` | configurations for studies that CI does not run (`make mirror-study`, `make crossed-study` for 24 crossed corners, `make flatness-codes` for the flatness at the inner gain codes) |
 | `tests/` | tests of the measurement code and the fold, their cases, and the planted faults |
 | `model/` | the Verilog-A model (`postamp.va`), compiled by `make model` |
 | `doc/` | the datasheet and its curves (`make datasheet`), the model records (`make model-records`), design notes, the design review and the layout picture |
