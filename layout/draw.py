@@ -498,6 +498,86 @@ def dummy_width(length):
     return snap(2 * DIFF_STRIP + length)
 
 
+# Single fingers under the strap minimum
+
+@dataclass
+class SmallMos:
+    source: Rect                # met1 over the first column
+    drain: Rect                 # met1 over the second column
+    gate: Rect                  # met1 pad over the gate contact, or None
+    diffusion: Rect
+    well: Rect = None
+    bounds: Rect = None
+
+
+def small_mos(cell, device, x, y, width, length, pad="low", pad_shift=0.0, reach=0.0, vertical=False,
+              well=True):
+    """One finger on its own diffusion, source column first, lower-left diffusion corner at (x, y).
+
+    The channel runs along x, or along y if vertical. The gate contact sits on a poly pad
+    0.25 um off the diffusion on the low side ("low", below or left of the diffusion), the
+    high side ("high") or nowhere (None); pad_shift moves it along the channel, and reach
+    stretches the gate past its end cap on the side without a pad. Both columns carry met1.
+    """
+    polarity, low_vt = MOS_DEVICES[device]
+    x, y, width, length = snap(x), snap(y), snap(width), snap(length)
+    drawn = []
+
+    def rect(layer, u0, v0, u1, v1):
+        if vertical:
+            shape = box(cell, layer, x + v0, y + u0, x + v1, y + u1)
+        else:
+            shape = box(cell, layer, x + u0, y + v0, x + u1, y + v1)
+        drawn.append(shape)
+        return shape
+
+    run = 2 * DIFF_STRIP + length
+    diffusion = rect("diff", 0, 0, run, width)
+
+    # gate and its contact
+    gate_u0, gate_u1 = DIFF_STRIP, DIFF_STRIP + length
+    low = -GATE_END if pad != "low" else -GATE_BAR_SPACE
+    high = width + GATE_END + reach if pad != "high" else width + GATE_BAR_SPACE
+    rect("poly", gate_u0, low, gate_u1, high)
+    gate = None
+    if pad is not None:
+        center = snap((gate_u0 + gate_u1) / 2 + pad_shift)
+        v0 = -GATE_BAR_SPACE - GATE_BAR if pad == "low" else width + GATE_BAR_SPACE
+        rect("poly", center - GATE_BAR / 2, v0, center + GATE_BAR / 2, v0 + GATE_BAR)
+        rect("poly", min(gate_u0, center - GATE_BAR / 2), v0, max(gate_u1, center + GATE_BAR / 2), v0 + GATE_BAR)
+        cut_u, cut_v = snap(center - LICON / 2), snap(v0 + POLY_LICON_END)
+        rect("licon", cut_u, cut_v, cut_u + LICON, cut_v + LICON)
+        rect("npc", cut_u - NPC_LICON, cut_v - NPC_LICON, cut_u + LICON + NPC_LICON, cut_v + LICON + NPC_LICON)
+        rect("li1", center - GATE_BAR / 2, v0, center + GATE_BAR / 2, v0 + GATE_BAR)
+        rect("mcon", cut_u, cut_v, cut_u + MCON, cut_v + MCON)
+        gate = rect("met1", center - 0.16, v0 + GATE_BAR / 2 - 0.16, center + 0.16, v0 + GATE_BAR / 2 + 0.16)
+
+    # source and drain columns
+    columns = []
+    licons = cut_positions(0.04, width - 0.04, LICON, LICON_SPACE)
+    li_low, li_high = licons[0] - LI_LICON_END, licons[-1] + LICON + LI_LICON_END
+    mcons = cut_positions(li_low, li_high, MCON, MCON_SPACE)
+    for center in (DIFF_STRIP / 2, DIFF_STRIP + length + DIFF_STRIP / 2):
+        for v in licons:
+            rect("licon", center - LICON / 2, v, center + LICON / 2, v + LICON)
+        rect("li1", center - LICON / 2, li_low, center + LICON / 2, li_high)
+        for v in mcons:
+            rect("mcon", center - MCON / 2, v, center + MCON / 2, v + MCON)
+        columns.append(rect("met1", center - TAP_MET1 / 2, min(mcons[0] - MET1_MCON_END, 0.0),
+                            center + TAP_MET1 / 2, max(mcons[-1] + MCON + MET1_MCON_END, TAP_MET1)))
+
+    # implant and well
+    rect("psdm" if polarity == "p" else "nsdm", -IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE,
+         run + IMPLANT_ENCLOSURE, width + IMPLANT_ENCLOSURE)
+    if low_vt:
+        rect("lvtn", -LVTN_ENCLOSURE, -LVTN_ENCLOSURE, run + LVTN_ENCLOSURE, width + LVTN_ENCLOSURE)
+    nwell = None
+    if polarity == "p" and well:
+        nwell = rect("nwell", -NWELL_ENCLOSURE, -NWELL_ENCLOSURE, run + NWELL_ENCLOSURE, width + NWELL_ENCLOSURE)
+    return SmallMos(source=columns[0], drain=columns[1], gate=gate, diffusion=diffusion, well=nwell,
+                    bounds=bounding(drawn))
+
+
 # Taps
 
 @dataclass
