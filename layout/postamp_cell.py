@@ -21,8 +21,12 @@ OUTPUT = ROOT / "build/gds/postamp_cell.gds"
 TRANSISTORS = {
     "M1": ("nfet_01v8", 13.5, 0.35, 12),
     "M2": ("nfet_01v8", 13.5, 0.35, 12),
-    "M11": ("nfet_01v8", 13.5, 0.35, 24),
-    "M12": ("nfet_01v8", 13.5, 0.35, 24),
+    "M11": ("nfet_01v8", 13.5, 0.35, 18),
+    "M12": ("nfet_01v8", 13.5, 0.35, 18),
+    "M11E": ("nfet_01v8", 13.5, 0.35, 3),
+    "M11F": ("nfet_01v8", 13.5, 0.35, 3),
+    "M12E": ("nfet_01v8", 13.5, 0.35, 3),
+    "M12F": ("nfet_01v8", 13.5, 0.35, 3),
     "M3": ("nfet_01v8", 12.0, 0.35, 6),
     "M4": ("nfet_01v8", 12.0, 0.35, 6),
     "M7": ("nfet_01v8", 12.0, 0.35, 12),
@@ -43,17 +47,41 @@ TRANSISTORS = {
     "MC5": ("nfet_01v8", 7.5, 1.0, 2),
     "MC3": ("pfet_01v8_lvt", 9.0, 1.0, 4),
     "MC4": ("pfet_01v8_lvt", 9.0, 1.0, 4),
+    "SW6": ("nfet_01v8_lvt", 7.5, 0.15, 16),   # drawn in two halves, one each side of the axis
+    "SW5": ("nfet_01v8_lvt", 7.5, 0.15, 12),
+    "SW4": ("nfet_01v8_lvt", 7.5, 0.15, 8),
+    "SW3": ("nfet_01v8_lvt", 7.5, 0.15, 6),
+    "CW6": ("nfet_01v8", 2.0, 0.15, 5),        # odd fingers, centred on the axis
+    "CW5": ("nfet_01v8", 1.6, 0.15, 5),
+    "CW4": ("nfet_01v8", 1.2, 0.15, 5),
+    "CW3": ("nfet_01v8", 1.335, 0.15, 3),
 }
 UNIT_FINGERS = 2                        # of a mirror unit
 
-# res_high_po strips, all of one size (an RL or Rs unit is two in parallel)
+# Single fingers under the strap minimum: kit device, w, l
+SMALL = {
+    "CH": ("nfet_01v8", 0.42, 0.15),
+    "SELP": ("pfet_01v8", 1.0, 0.15),
+    "SELN": ("nfet_01v8", 0.65, 0.15),
+    "SELD": ("nfet_01v8", 0.42, 8.0),
+    "GP": ("pfet_01v8", 0.42, 0.15),
+    "GN": ("nfet_01v8", 0.42, 0.15),
+}
+
+# res_high_po strips, all of one size (an RL or Rs unit is two in parallel, a half unit four)
 RES_WIDTH, RES_LENGTH = 5.73, 2.2
 RD_STRIPS = {"RD3": 4, "RD4": 4, "RD7": 8, "RD8": 8}
-RL_UNITS, RS_UNITS = 8, 5
 RCM = (0.35, 34.0, 3)                   # width, length, segments
 
-# MIM capacitors, w and l
-CAPACITORS = {"CSA": (15.0, 8.0), "CSB": (15.0, 8.0), "CC": (17.0, 17.0)}
+# MIM capacitors, w and l; the Cs capacitors are drawn at the width of their column, area kept
+CAPACITORS = {
+    "CSA": (5.0, 5.0), "CSB": (5.0, 5.0),
+    "CS6P": (12.0, 12.0), "CS6N": (12.0, 12.0),
+    "CS5P": (10.0, 10.0), "CS5N": (10.0, 10.0),
+    "CS4P": (8.0, 8.0), "CS4N": (8.0, 8.0),
+    "CS3P": (7.0, 7.0), "CS3N": (7.0, 7.0),
+    "CC": (17.0, 17.0),
+}
 
 # drain, gate, source, body
 NETS = {
@@ -61,6 +89,10 @@ NETS = {
     "M2": ("xn", "inn", "yn", "yn"),
     "M11": ("outp", "cmi", "dp", "dp"),
     "M12": ("outn", "cmi", "dn", "dn"),
+    "M11E": ("outn", "ge", "dp", "dp"),
+    "M11F": ("outn", "gf", "dp", "dp"),
+    "M12E": ("outp", "ge", "dn", "dn"),
+    "M12F": ("outp", "gf", "dn", "dn"),
     "M3": ("yp", "xp", "s3", "vss"),
     "M4": ("yn", "xn", "s4", "vss"),
     "M7": ("dp", "xp", "s7", "vss"),
@@ -81,6 +113,14 @@ NETS = {
     "MC5": ("xcmfb_tail", "nbias", "vss", "vss"),
     "MC3": ("xcmfb_side", "xcmfb_side", "vdd", "vdd"),
     "MC4": ("vcmfb", "vcmfb", "vdd", "vdd"),
+    "SW6": ("t6p", "line0", "t6n", "rsc"),
+    "SW5": ("t5p", "line1", "t5n", "rsc"),
+    "SW4": ("t4p", "line2", "t4n", "rsc"),
+    "SW3": ("t3p", "line3", "t3n", "rsc"),
+    "CW6": ("c6p", "line0", "c6n", "vss"),
+    "CW5": ("c5p", "line1", "c5n", "vss"),
+    "CW4": ("c4p", "line2", "c4n", "vss"),
+    "CW3": ("c3p", "line3", "c3n", "vss"),
 }
 
 # The cascodes' drains take the far strap from the gate bar, next to the X trunks coming up from
@@ -92,12 +132,37 @@ LOAD_ROW = ["M9", "M10", "M10", "M9"]
 SOURCE_ROW = ["M5A", "M6A", "M6A", "M5A"]
 CASCODE_ROW = ["M5B", "M6B", "M6B", "M5B"]
 CMFB_LOAD_ROW = ["MC3", "MC4", "MC4", "MC3"]
-WELL_ROW = ["M11", "M12", "M1", "M2", "M2", "M1", "M12", "M11"]   # C D A B B A D C
 
-# RL and Rs array, left to right, with a dummy (D) at each end and each unit named by its chain
-# (P for RLP, N for RLN, S for Rs) and its place in that chain
-ARRAY = "D P3 P2 S4 P1 S5 P4 S3 N4 S1 N1 S2 N2 N3 D".split()
-CHAINS = {"P": ("outp", "rlp", "cmo"), "N": ("outn", "rln", "cmo"), "S": ("yp", "rs", "yn")}
+# Isolated p-well islands of the followers and cascodes, C D A B B A D C, each a row of segments;
+# every output takes 24 fingers of drain, three of them from the steering cascodes of the other side
+ISLANDS = [["M11", "M11E"], ["M12", "M12E"], ["M1"], ["M2"], ["M2"], ["M1"], ["M12F", "M12"], ["M11F", "M11"]]
+
+# Ladder switches from the axis outward, each with its tap pair, and the Cs switch that shares its line
+SWITCHES = ["SW3", "SW4", "SW5", "SW6"]
+CS_SWITCHES = {"SW3": "CW3", "SW4": "CW4", "SW5": "CW5", "SW6": "CW6"}
+
+# Rs string from yp to rsc and the RL half from outn to cmo, each unit's first node on its outer heads
+RS_CHAIN = ["yp", "RSP1", "rsp1", "RSP2", "rsp2", "RSP3", "t6p", "RSP4", "t5p", "RSP5", "rsp5", "RSP6",
+            "t4p", "RSP7", "rsp7", "RSP8", "t3p", "RSP9", "rsp9", "RSP10", "rsp10", "RSP11", "rsc"]
+RL_CHAIN = ["outn", "RLN1", "rln1", "RLN2", "rln2", "RLN3", "rln3", "RLN4", "cmo"]
+HALF_UNITS = {"RSP3", "RSP6"}
+
+# Resistor field, the side right of the axis: unit, pair of rows, columns from the axis and the gap
+# (between column g and g + 1) that holds its outer line. The left side is the mirror image.
+FIELD = [
+    ("RSP4", 0, (4,), 3), ("RSP3", 0, (5, 6), 5),
+    ("RSP1", 1, (1,), 1), ("RSP7", 1, (2,), 2), ("RSP5", 1, (3,), 3), ("RSP6", 1, (4, 5), 4),
+    ("RSP2", 1, (6,), 5), ("RSP8", 1, (7,), 7),
+    ("RSP11", 2, (1,), 1), ("RSP10", 2, (2,), 1), ("RLN1", 2, (3,), 2), ("RLN2", 2, (4,), 4),
+    ("RLN3", 2, (5,), 4), ("RLN4", 2, (6,), 6), ("RSP9", 2, (7,), 7),
+]
+FIELD_PAIRS, FIELD_COLUMNS, STEM_COLUMNS = 3, 7, 3
+# lines that reach down into pair 0, where the switches' taps come out of the stem
+TAP_LINES = {("t4p", 4): 0, ("t3p", 7): 0}
+# tracks along the middle of each pair, by net
+SLOTS = [{"t3p": 0, "t4p": 1, "t5p": 2, "t6p": 3},
+         {"rsp1": 0, "rsp7": 1, "rsp5": 2, "t4p": 3},
+         {"rsp9": 0, "rln1": 1, "rln3": 1}]
 
 # Spacing, um
 SEGMENT_GAP = 0.6                       # diffusion to diffusion inside a matched row
@@ -124,6 +189,11 @@ TRUNK_X = {"dp": X_DP, "sp": X_SP, "yn": X_YN, "xp": X_XP, "outp": X_OUTP,
            "dn": -X_DP, "sn": -X_SP, "yp": -X_YN, "xn": -X_XP, "outn": -X_OUTP}
 X_IB = 0.0
 X_VCMFB, X_NBIAS, X_SIDE, X_CMO = 44.0, 45.2, 46.4, 47.6
+
+# Select inputs at the lower right: columns of inverter and pull-down, the steering drivers first
+SELECT_X, SELECT_PITCH = 37.5, 1.6
+X_GF, X_GE = (snap(SELECT_X + k * SELECT_PITCH + 0.585) for k in (0, 1))   # drain columns of the drivers
+X_LINES = [44.9, 45.6, 46.3, 47.0]     # risers of line0 to line3 up to the stem
 CC_X = 21.0                             # left edge of CC's capm, clear of the outn trunk
 
 
@@ -284,19 +354,20 @@ def row_span(order, gap=SEGMENT_GAP):
     return snap(width + 2 * (draw.dummy_width(length) + gap))
 
 
-def matched_row(order, x, y, gate_side, top=None, gap=SEGMENT_GAP):
+def matched_row(order, x, y, gate_side, top=None, gap=SEGMENT_GAP, fingers=None, end_gap=None):
     """Segments of like devices side by side with a dummy at each end; top sets the gate-side edge."""
     kind, finger_width, length, _ = device(order[0])
     if any(device(name)[:3] != (kind, finger_width, length) for name in order):
         raise ValueError(f"{order} mixes devices")
+    end_gap = gap if end_gap is None else end_gap
     y = y if top is None else top - finger_width
     row = Row(segments=[])
     row.dummies.append(draw.dummy_finger(cell, kind, snap(x), y, finger_width, length, gate_side, well=False))
-    cursor = snap(x + draw.dummy_width(length) + gap)
-    for name, fingers in zip(order, split(order)):
-        mos = place(name, cursor, y, gate_side, fingers)
+    cursor = snap(x + draw.dummy_width(length) + end_gap)
+    for i, (name, count) in enumerate(zip(order, fingers or split(order))):
+        mos = place(name, cursor, y, gate_side, count)
         row.segments.append((name, mos))
-        cursor = snap(mos.diffusion.x1 + gap)
+        cursor = snap(mos.diffusion.x1 + (gap if i < len(order) - 1 else end_gap))
     row.dummies.append(draw.dummy_finger(cell, kind, cursor, y, finger_width, length, gate_side, well=False))
 
     # one implant and threshold layer over the gaps
@@ -336,30 +407,48 @@ def centroid_rows(units, pairs):
     return rows
 
 
-def chain_terminals():
-    """{node: [(column, level)]} of the RL and Rs array, columns counted from its centre.
+def field_units():
+    """{unit: (pair, columns, gap, outer net, inner net)} of both sides, the left side mirrored.
 
-    A unit's outer heads are one terminal and its inner heads the other. The units
-    of a chain alternate outer-in and inner-in, so every link stays on one level.
+    The first unit of a chain has its first node on its outer heads (bottom of the lower
+    strip, top of the upper one), and the outer and inner terminals alternate down the chain.
     """
-    if sum(t[0] in "PN" for t in ARRAY) != RL_UNITS or sum(t[0] == "S" for t in ARRAY) != RS_UNITS:
-        raise ValueError("ARRAY disagrees with the unit counts")
-    found = {}
-    for index, token in enumerate(ARRAY):
-        if token == "D":
-            continue
-        chain, k = token[0], int(token[1:])
-        start, inner, end = CHAINS[chain]
-        length = sum(t[0] == chain for t in ARRAY)
-        ends = (start if k == 1 else f"{inner}{k - 1}", end if k == length else f"{inner}{k}")
-        levels = ("outer", "inner") if k % 2 else ("inner", "outer")
-        for node, level in zip(ends, levels):
-            found.setdefault(node, []).append((index - len(ARRAY) // 2, level))
-    return found
+    nets = {}
+    for chain in (RS_CHAIN, RL_CHAIN):
+        for j, i in enumerate(range(1, len(chain), 2)):
+            first, second = chain[i - 1], chain[i + 1]
+            nets[chain[i]] = (first, second) if j % 2 == 0 else (second, first)
+    units = {}
+    for name, pair, columns, gap in FIELD:
+        outer, inner = nets[name]
+        units[name] = (pair, columns, gap, outer, inner)
+        units[mirrored(name)] = (pair, tuple(-c for c in columns), -gap - 1, mirrored(outer), mirrored(inner))
+    if len(units) != 2 * len(nets):
+        raise ValueError("FIELD does not hold every unit of the chains")
+    return units
+
+
+def mirrored(name):
+    """The name of a net or unit on the other side of the axis."""
+    for right, left in (("RSP", "RSN"), ("RLN", "RLP"), ("rsp", "rsn"), ("rln", "rlp")):
+        if name.startswith(right):
+            return left + name[len(right):]
+    swapped = {"yp": "yn", "outn": "outp", "t6p": "t6n", "t5p": "t5n", "t4p": "t4n", "t3p": "t3n"}
+    return swapped.get(name, name)
 
 
 def column_x(c):
     return snap(c * RES_PITCH_X)
+
+
+def gap_x(g):
+    """Middle of the gap between column g and column g + 1."""
+    return snap((g + 0.5) * RES_PITCH_X)
+
+
+def flip(rect):
+    """A shape's mirror image about the cell's axis."""
+    return Rect(rect.layer, -rect.x1, rect.y0, -rect.x0, rect.y1)
 
 
 # Cell, drawn about its vertical axis and moved to the origin at the end
@@ -370,7 +459,7 @@ cell = library.new_cell("postamp_cell_body")
 # outer edge of both tap rings, set by the widest rows
 source_span = row_span(SOURCE_ROW)
 HALF_WIDTH = snap(max(row_span(LOAD_ROW) / 2, source_span / 2 + 1.0 + row_span(CMFB_LOAD_ROW),
-                      len(ARRAY) / 2 * RES_PITCH_X, X_CMO + 1.0) + RING_GAP + draw.TAP_WIDTH)
+                      gap_x(FIELD_COLUMNS), X_CMO + 1.0) + RING_GAP + draw.TAP_WIDTH)
 
 # Mirror array of M3, M4, M7 and M8 in two rows of two-finger units
 
@@ -495,14 +584,18 @@ for sign in (-1, 1):
 for net in ("s3", "s4", "s7", "s8"):
     label(mirror_buses[0][net], net)
 
-# Isolated p-wells, M1 and M2 in A B B A with M11 and M12 round them in C D ... D C
+# Isolated p-wells, M1 and M2 in A B B A with the cascodes round them in C D ... D C
 
 well_kind, well_width, well_length, _ = device("M1")
-well_fingers = split(WELL_ROW)
-gate_nets = ["inp", "inn", "cmi"]
+island_fingers = split([name for island in ISLANDS for name in island])
+gate_nets = ["inp", "inn", "cmi", "ge", "gf"]
 GATE_MARGIN = 0.65 + (len(gate_nets) - 1) * GATE_BUS_PITCH + GATE_BUS + 0.2
 TAP_MARGIN = 0.76 + draw.TAP_WIDTH + draw.PTAP_NWELL_SPACE
-holes = [draw.row_width(well_length, count, dummies=True) + 2 * ISLAND_MARGIN for count in well_fingers]
+holes, counts = [], iter(island_fingers)
+for island in ISLANDS:
+    segments = [draw.row_width(well_length, next(counts)) for _ in island]
+    row = 2 * (draw.dummy_width(well_length) + draw.DIFF_SPACE) + sum(segments) + (len(island) - 1) * SEGMENT_GAP
+    holes.append(snap(row + 2 * ISLAND_MARGIN))
 hull_width = sum(holes) + (len(holes) - 1) * draw.NWELL_STRIP
 hull_y = snap(top_tap.tap.y1 + 0.2 + draw.DNWELL_HOLE_ENCLOSURE + draw.NWELL_DNWELL_OVERLAP)
 wells = draw.isolated_pwells(cell, snap(-hull_width / 2), hull_y, holes,
@@ -511,15 +604,16 @@ row_bottom = snap(hull_y + GATE_MARGIN)
 hull_top = wells.islands[0].hole.y1
 ring_edge = snap(hull_top + draw.TAP_RING_INSET + draw.TAP_WIDTH)
 dnw_ring_top = met1_rail((wells.ring.x0, wells.ring.x1, ring_edge, -1))
-island_rows = []
-for name, fingers, island in zip(WELL_ROW, well_fingers, wells.islands):
-    mos = draw.mos_row(cell, well_kind, island.hole.x0 + ISLAND_MARGIN, row_bottom, well_width, well_length,
-                       fingers, dummies=True, gate_side="bottom", strap_width=strap_width(well_width),
-                       half_columns=True)
-    tie_body(mos, island.tap)
-    tie_down(mos.source, island.tap, count=3)
-    island_rows.append((name, mos))
-    label(island.tap, NETS[name][3])
+island_rows, counts = [], iter(island_fingers)
+for island, hole in zip(ISLANDS, wells.islands):
+    row = matched_row(island, hole.hole.x0 + ISLAND_MARGIN, row_bottom, "bottom", fingers=[next(counts) for _ in island],
+                      end_gap=draw.DIFF_SPACE)
+    for mos in row.dummies:
+        tie_body(mos, hole.tap)
+    for name, mos in row.segments:
+        tie_down(mos.source, hole.tap, count=max(1, round(mos.source.width / 3)))
+        island_rows.append((name, mos))
+    label(hole.tap, NETS[island[0]][3])
 
 # buses over the wells, drains below and sources above
 pair = [mos for name, mos in island_rows if name in ("M1", "M2")]
@@ -535,16 +629,19 @@ for name, mos in island_rows:
 for net in ("xp", "xn", "yp", "yn", "dp", "dn"):
     label(well_buses[net], net)
 
-# gate buses in the holes' lower margin
+# gate buses in the holes' lower margin; the steering gates come up from their drivers on the right
 RCM_X = [snap(-rd_outer - 9.0), snap(-rd_outer - 5.5)]
 X_CMI = (snap(RCM_X[0] - 1.2), snap(rd_outer + 2.45))
+steering = {net: [mos.gate.x0 for name, mos in island_rows if NETS[name][1] == net] for net in ("ge", "gf")}
 gate_spans = {"inp": (-HALF_WIDTH, pair_right), "inn": (-HALF_WIDTH, pair_right),
-              "cmi": (X_CMI[0] - 0.4, X_CMI[1] + 0.4)}
+              "cmi": (X_CMI[0] - 0.4, X_CMI[1] + 0.4),
+              "ge": (min(steering["ge"]), X_GE + 0.3), "gf": (min(steering["gf"]), X_GF + 0.3)}
 well_gates = buses("met2", gate_nets, row_bottom - 0.65, -1, GATE_BUS, gate_spans, GATE_BUS_PITCH - GATE_BUS)
 for name, mos in island_rows:
     for x in (mos.gate.x0 + 0.4, mos.gate.x1 - 0.4):
         gate_stub(mos.gate, well_gates[NETS[name][1]], x)
-label(well_gates["cmi"], "cmi")
+for net in ("cmi", "ge", "gf"):
+    label(well_gates[net], net)
 
 # Rcm in series segments, cmi at the bottom
 
@@ -606,113 +703,318 @@ via_stack(cell, "met2", "met3", X_CMI[1], well_gates["cmi"].center[1], 0.6, GATE
 label(cmfb_buses["xcmfb_side"], "xcmfb_side")
 label(cmfb_buses["nbias"], "nbias")
 
-# Middle band, RL and Rs in one array with a unit in each column and one of its strips in each row
+# Middle band: the ladder switches in a well stacked on the followers' deep n-well, the resistor field
+# round them, the Cs switches up the axis and the Cs capacitors over the field's sides
 
-terminals = chain_terminals()
-cs_width, cs_length = CAPACITORS["CSA"]
-cs_half = snap((2 * draw.CAP_TAB + draw.CAPM_VIA2_SPACE + cs_width + draw.CAPM_MET3_ENCLOSURE
-                + draw.CAPM_MET3_SPACE) / 2)   # tab to island, so that the mirrored CSB lines up
-cc_tab = CC_X - draw.CAPM_VIA2_SPACE - draw.CAP_TAB / 2
-reaches = {"outp": [X_OUTP], "outn": [-X_OUTP], "cmo": [cc_tab, X_CMO]}
-
-# tracks for outer links above and below the array, inner ones between its rows
-tracks = {"outer": [], "inner": []}
-for net, places in terminals.items():
-    xs = [column_x(c) for c, _ in places] + reaches.get(net, [])
-    if len(xs) > 1:
-        tracks[places[0][1]].append([net, min(xs) - 0.4, max(xs) + 0.4, None])
-for found in tracks.values():
-    ends = []
-    for track in sorted(found, key=lambda t: t[1]):
-        slot = next((i for i, end in enumerate(ends) if end + 0.4 < track[1]), len(ends))
-        ends[slot:slot + 1] = [track[2]]
-        track[3] = slot
-outer_tracks = max((t[3] for t in tracks["outer"]), default=-1) + 1
-if max((t[3] for t in tracks["inner"]), default=-1) + 2 > INNER_SLOTS:
-    raise ValueError("too many inner links")
-edge_room = 0.45 + (outer_tracks - 1) * TRACK_PITCH + TRACK / 2
-array_y = snap(max(wells.bounds.y1 + 0.9, dnw_ring_top.y1 + 0.6 + edge_room) + 0.2)
-array_top = snap(array_y + 2 * RES_HEIGHT + draw.RES_SPACE)
-array_center = snap((array_y + array_top) / 2)
+units = field_units()
+y_field = snap(hull_top + 4.8)          # lower edge of pair 0, above the stem's gate buses
+PAIR_PITCH = 2 * RES_PITCH_Y
 
 
-def track_y(level, slot, edge=None):
-    if level == "inner":
-        return snap(array_y + RES_HEIGHT - draw.RES_HEAD + 0.45 + slot * TRACK_PITCH)
-    if edge == "bottom":
-        return snap(array_y - 0.45 - slot * TRACK_PITCH)
-    return snap(array_top + 0.45 + slot * TRACK_PITCH)
+def pair_y(pair):
+    return snap(y_field + pair * PAIR_PITCH)
 
 
-# outer heads joined down the gap on the left, inner heads between the rows
-array_columns = {}
-for index, token in enumerate(ARRAY):
-    c = index - len(ARRAY) // 2
-    left = snap(column_x(c) - RES_WIDTH / 2)
-    lower, upper = [draw.res_high_po(cell, left, array_y + j * RES_PITCH_Y, RES_WIDTH, RES_LENGTH)
-                    for j in range(2)]
-    if token == "D":
-        cover = box(cell, "met1", lower.a.x0, lower.a.y0, lower.a.x1, upper.b.y1)
-        edge = math.copysign(HALF_WIDTH - draw.TAP_WIDTH / 2, c)
-        box(cell, "met1", min(edge, cover.x0), array_center - 0.5, max(edge, cover.x1), array_center + 0.5)
-        continue
-    inner = box(cell, "met1", lower.b.x0, lower.b.y0, lower.b.x1, upper.a.y1)
-    line = snap(left - draw.RES_SPACE / 2)
-    box(cell, "met1", line - 0.15, lower.a.y0, line + 0.15, upper.b.y1)
-    box(cell, "met1", line - 0.15, lower.a.y0, lower.a.x0 + 0.1, lower.a.y1)
-    box(cell, "met1", line - 0.15, upper.b.y0, upper.b.x0 + 0.1, upper.b.y1)
-    array_columns[c] = (lower, upper, inner)
-strips_left = column_x(-(len(ARRAY) // 2)) - RES_WIDTH / 2
-marker = Rect("rpm", strips_left, array_y, -strips_left, array_top)
-for layer in ("rpm", "psdm"):
-    box(cell, layer, *marker.grown(draw.RES_MARKER_ENCLOSURE).edges)
+def middle_y(pair, slot):
+    """A track along the middle of a pair, over the inner heads."""
+    return snap(pair_y(pair) + RES_HEIGHT - draw.RES_HEAD + 0.45 + slot * TRACK_PITCH)
 
-# Outer tracks are drawn on both edges, so that the array is alike under CSA and CSB.
-array_tracks = {}
-for level, found in tracks.items():
-    for net, x0, x1, slot in found:
-        for edge in (("bottom", "top") if level == "outer" else (None,)):
-            y = track_y(level, slot, edge)
-            array_tracks.setdefault(net, []).append(box(cell, "met2", x0, y - TRACK / 2, x1, y + TRACK / 2))
-            for c, _ in terminals[net]:
-                lower, upper, inner = array_columns[c]
-                x = column_x(c)
-                if edge == "bottom":
-                    box(cell, "met1", x - 0.15, y, x + 0.15, lower.a.y1)
-                elif edge == "top":
-                    box(cell, "met1", x - 0.15, upper.b.y0, x + 0.15, y)
+
+def via3(x, y):
+    draw.cut(cell, "via3", snap(x - draw.VIA3 / 2), snap(y - draw.VIA3 / 2), draw.VIA3)
+
+
+# Stem: every switch in two halves, mirror images about the axis, in one isolated p-well on rsc.
+# The left half has tkn on its far strap and tkp on its near one, the right half the reverse.
+
+STEM_HALF_GAP = 1.85
+STEM_GATE_MARGIN = 0.65 + 3 * GATE_BUS_PITCH + GATE_BUS + 0.2
+EXIT_X = snap(gap_x(STEM_COLUMNS) + 0.55)
+stem_y = snap(y_field + 0.3)
+switch_width = device(SWITCHES[0])[1]
+half = library.new_cell("stem_half")
+stem_left = []
+cursor = -STEM_HALF_GAP
+for name in SWITCHES:
+    kind, finger_width, length, fingers = device(name)
+    if fingers % 2 or finger_width != switch_width:
+        raise ValueError(f"{name} needs an even count of fingers {switch_width} um wide")
+    width = draw.row_width(length, fingers // 2)
+    mos = draw.mos_row(half, kind, snap(cursor - width), stem_y, finger_width, length, fingers // 2,
+                       gate_side="bottom", strap_width=strap_width(finger_width), well=False, half_columns=True)
+    stem_left.append((name, mos))
+    cursor = mos.diffusion.x0 - SEGMENT_GAP
+stem_diffusion = draw.bounding([mos.diffusion for _, mos in stem_left])
+box(half, "nsdm", *stem_diffusion.grown(draw.IMPLANT_ENCLOSURE).edges)
+box(half, "lvtn", *stem_diffusion.grown(draw.LVTN_ENCLOSURE).edges)
+cell.add(gdstk.Reference(half))
+cell.add(gdstk.Reference(half, rotation=math.pi, x_reflection=True))
+stem_half_width = snap(-stem_diffusion.x0 + ISLAND_MARGIN)
+stem = draw.isolated_pwells(cell, -stem_half_width, snap(stem_y - STEM_GATE_MARGIN), [2 * stem_half_width],
+                            snap(STEM_GATE_MARGIN + switch_width + TAP_MARGIN), tap_side="top")
+if stem.bounds.x1 > column_x(STEM_COLUMNS) + RES_WIDTH / 2:
+    raise ValueError(f"the switches need {stem.bounds.x1:.2f} um each side of the axis")
+label(stem.islands[0].tap, "rsc")
+box(cell, "nsdm", stem.bounds.x0 + 0.4, hull_top + draw.TAP_RING_INSET - draw.IMPLANT_ENCLOSURE, stem.bounds.x1 - 0.4,
+    stem.islands[0].hole.y0 - draw.TAP_RING_INSET + draw.IMPLANT_ENCLOSURE)
+
+# lines along the stem's lower margin and out to the right, line0 lowest
+line_nets = ["line3", "line2", "line1", "line0"]
+line_spans = {net: (stem_diffusion.x0 - 0.2, x + 0.3) for net, x in zip(reversed(line_nets), X_LINES)}
+line_buses = buses("met2", line_nets, stem_y - 0.65, -1, GATE_BUS, line_spans, GATE_BUS_PITCH - GATE_BUS)
+for net, bus in line_buses.items():
+    label(bus, net)
+
+# taps: far buses on M_0's track slots, near buses over the near straps, crossed at the axis
+stem_buses = {}
+for k, (name, mos) in enumerate(stem_left):
+    tap_p, _, tap_n, _ = NETS[name]
+    far = middle_y(0, SLOTS[0][tap_p])
+    near = snap(stem_y + 0.45 + k * TRACK_PITCH)
+    h = snap(0.4 + 0.65 * k)
+    g = snap(0.4 + 0.65 * (len(SWITCHES) - 1) + 0.45)
+    stem_buses[tap_p] = box(cell, "met3", g, far - 0.2, EXIT_X + 0.25, far + 0.2)
+    stem_buses[tap_n] = box(cell, "met3", -EXIT_X - 0.25, far - 0.2, h + 0.15, far + 0.2)
+    near_p = box(cell, "met3", stem_diffusion.x0, near - 0.2, -h + 0.19, near + 0.2)
+    near_n = box(cell, "met3", h - 0.15, near - 0.2, -stem_diffusion.x0, near + 0.2)
+    drop(mos.source, stem_buses[tap_n])
+    drop(mos.drain, near_p)
+    drop(flip(mos.source), stem_buses[tap_p])
+    drop(flip(mos.drain), near_n)
+    for gate in (mos.gate, flip(mos.gate)):
+        for x in ((gate.x0 + 0.4, gate.x1 - 0.4) if gate.width > 1.4 else (gate.center[0],)):
+            gate_stub(gate, line_buses[NETS[name][1]], x)
+
+    # tkn rises in met3 at h, tkp crosses over in met4 from -h
+    box(cell, "met3", h - 0.15, near - 0.2, h + 0.15, far + 0.2)
+    via3(-h, near)
+    box(cell, "met4", -h - 0.17, near - 0.2, -h + 0.17, far + 0.17)
+    box(cell, "met4", -h - 0.17, far - 0.17, g + 0.37, far + 0.17)
+    via3(g + 0.2, far)
+    for net in (tap_p, tap_n):
+        via_stack(cell, "met2", "met3", math.copysign(EXIT_X, stem_buses[net].center[0]), far, 0.4, 0.4)
+
+# lines up over the stem in met4, then in along the axis to the Cs switches
+SPINE_LINES = {"line0": -0.975, "line1": -0.325, "line2": 0.325, "line3": 0.975}
+STEM_LINES = {"line0": -3.85, "line1": -3.0, "line2": 3.7, "line3": 4.55}
+jog = {"line1": 0.4, "line2": 0.4, "line0": 1.15, "line3": 1.15}
+
+
+def line_drop(x, y):
+    """Cuts and small pads from a met4 line down to a met1 pad at (x, y)."""
+    draw.cut(cell, "via1", snap(x - draw.VIA1 / 2), snap(y - draw.VIA1 / 2), draw.VIA1)
+    box(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(cell, "met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    draw.cut(cell, "via2", snap(x - draw.VIA2 / 2), snap(y - draw.VIA2 / 2), draw.VIA2)
+    box(cell, "met3", x - 0.19, y - 0.46, x + 0.19, y + 0.19)
+    via3(x, y)
+
+
+spine_lines = {}
+for net, x in STEM_LINES.items():
+    bus = line_buses[net]
+    via_stack(cell, "met2", "met4", x, bus.center[1], 0.34, bus.height)
+    turn = snap(stem.bounds.y1 + jog[net])
+    box(cell, "met4", x - 0.17, bus.center[1], x + 0.17, turn + 0.17)
+    box(cell, "met4", min(x, SPINE_LINES[net]) - 0.17, turn - 0.17, max(x, SPINE_LINES[net]) + 0.17, turn + 0.17)
+    spine_lines[net] = turn
+
+# Cs capacitors: a column each side over the field, plates stacked down from the top, CSA (CSB) lowest
+
+TAB_X, MIM_X1 = 18.0, 43.3
+mim_x0 = snap(TAB_X + draw.CAP_TAB + draw.CAPM_VIA2_SPACE)
+mim_width = snap(MIM_X1 - mim_x0)
+plate_top = snap(pair_y(2) + 10.6)
+columns_p = ["CS6P", "CS5P", "CS4P", "CS3P", "CSA"]
+plates, capms = {}, {}
+for name in columns_p:
+    w, l = CAPACITORS[name]
+    length = snap(w * l / mim_width)
+    top = snap(plate_top - draw.CAPM_MET3_ENCLOSURE)
+    capms[name] = Rect("capm", mim_x0, snap(top - length), MIM_X1, top)
+    plates[name] = capms[name].grown(draw.CAPM_MET3_ENCLOSURE, "met3")
+    plate_top = snap(plates[name].y0 - draw.CAPM_MET3_SPACE)
+for name in columns_p:
+    for sign, other in ((1, name), (-1, {"CSA": "CSB"}.get(name, name[:-1] + "N"))):
+        capm = capms[name] if sign > 0 else flip(capms[name])
+        plate = plates[name] if sign > 0 else flip(plates[name])
+        box(cell, "capm", *capm.edges)
+        box(cell, "met3", *plate.edges)
+        box(cell, "met4", *capm.grown(-draw.CAPM_MET4_INSET).edges)
+        draw.cut_array(cell, "via3", capm.x0 + draw.CAPM_VIA3_INSET, capm.y0 + draw.CAPM_VIA3_INSET,
+                       capm.x1 - draw.CAPM_VIA3_INSET, capm.y1 - draw.CAPM_VIA3_INSET, draw.VIA3, draw.VIA3_SPACE)
+        tab = box(cell, "met3", *(Rect("met3", TAB_X, plate.y0, plate.x0 + 0.1, plate.y1) if sign > 0 else
+                                  flip(Rect("met3", TAB_X, plate.y0, plates[name].x0 + 0.1, plate.y1))).edges)
+        if other not in ("CSA", "CSB"):
+            label(tab, f"c{other[2]}{'p' if sign > 0 else 'n'}")
+
+# top plates joined down the column's inner edge to a met3 link onto Y, RSP1's line and the Y trunk
+y_link = snap(plates["CSA"].y0 - draw.CAPM_MET3_SPACE - 0.25)
+strip_x = snap(mim_x0 + draw.CAPM_MET4_INSET + 0.3)
+y_links = {}
+for sign, net in ((1, "yp"), (-1, "yn")):
+    box(cell, "met4", sign * (strip_x - 0.3), y_link - 0.25, sign * (strip_x + 0.3), capms["CS6P"].y1 - draw.CAPM_MET4_INSET)
+    via3(sign * strip_x, y_link)
+    link = box(cell, "met3", sign * (gap_x(1) - 0.3), y_link - 0.2, sign * (strip_x + 0.25), y_link + 0.2)
+    via_stack(cell, "met1", "met3", sign * gap_x(1), y_link, 0.32, 0.4)
+    via3(sign * -X_YN, y_link)
+    y_links[net] = link
+
+# CSA's bottom plate over to yn, CSB's to yp, at two heights of their plates
+cross_y = {"yn": snap(plates["CSA"].y1 - 0.2), "yp": snap(plates["CSA"].y0 + 0.2)}
+box(cell, "met3", X_YN - 0.25, cross_y["yn"] - 0.2, TAB_X + 0.3, cross_y["yn"] + 0.2)
+box(cell, "met3", -TAB_X - 0.3, cross_y["yp"] - 0.2, -X_YN + 0.25, cross_y["yp"] + 0.2)
+via3(X_YN, cross_y["yn"])
+via3(-X_YN, cross_y["yp"])
+
+# Cs switches up the axis, each beside its capacitors; ckp leaves by the near strap to the right and
+# ckn by the far strap to the left, each past its holding device
+
+SPINE_EXIT, RSC_RAIL, VSS_RAIL = 2.15, (2.4, 2.7), (2.47, 2.64)
+spine, line_tops = [], {}
+for name in SWITCHES:
+    switch = CS_SWITCHES[name]
+    kind, finger_width, length, fingers = device(switch)
+    plate = plates["CS" + switch[2] + "P"]
+    width = draw.row_width(length, fingers)
+    y = snap((plate.y0 + plate.y1 - finger_width) / 2)
+    mos = draw.mos_row(cell, kind, snap(-width / 2), y, finger_width, length, fingers, gate_side="bottom",
+                       well=False, half_columns=True)
+    spine.append(mos)
+    line = NETS[switch][1]
+    x = SPINE_LINES[line]
+    box(cell, "met1", min(mos.gate.x0, x - 0.16), mos.gate.y0, max(mos.gate.x1, x + 0.16), mos.gate.y1)
+    line_drop(x, mos.gate.center[1])
+    line_tops[line] = mos.gate.center[1]
+
+    ck_p, _, ck_n, _ = NETS[switch]
+    for sign, strap, net in ((1, mos.drain, ck_p), (-1, mos.source, ck_n)):
+        y_hold = snap(strap.center[1] - 0.21)
+        hold_x = snap(mos.diffusion.x1 + draw.DIFF_SPACE) if sign > 0 else snap(mos.diffusion.x0 - draw.DIFF_SPACE - 0.73)
+        hold_kind, hold_w, hold_l = SMALL["CH"]
+        hold = draw.small_mos(cell, hold_kind, hold_x, y_hold, hold_w, hold_l)
+        ck_pad, rsc_pad = (hold.source, hold.drain) if sign > 0 else (hold.drain, hold.source)
+        cx = ck_pad.center[0]
+        box(cell, "met1", cx - 0.145, strap.center[1] - 0.175, cx + 0.145, strap.center[1] + 0.175)
+        draw.cut(cell, "via1", cx - draw.VIA1 / 2, strap.center[1] - draw.VIA1 / 2, draw.VIA1)
+        if sign > 0:
+            box(cell, "met2", strap.x1 - 0.1, strap.y0, SPINE_EXIT + 0.25, strap.y1)
+            box(cell, "met1", rsc_pad.x1 - 0.1, rsc_pad.y0, RSC_RAIL[1], rsc_pad.y1)
+        else:
+            box(cell, "met2", -SPINE_EXIT - 0.25, strap.y0, strap.x0 + 0.1, strap.y1)
+            box(cell, "met1", -RSC_RAIL[1], rsc_pad.y0, rsc_pad.x0 + 0.1, rsc_pad.y1)
+        via_stack(cell, "met2", "met3", sign * SPINE_EXIT, strap.center[1], 0.38, 0.4)
+        wire = box(cell, "met3", sign * SPINE_EXIT - 0.2, strap.center[1] - 0.2, sign * (TAB_X + 0.3),
+                   strap.center[1] + 0.2)
+        label(wire, net)
+        gate = hold.gate.center
+        box(cell, "li1", min(gate[0], sign * VSS_RAIL[0]), gate[1] - 0.165, max(gate[0], sign * VSS_RAIL[0]),
+            gate[1] + 0.165)
+        box(cell, "nsdm", *draw.bounding([mos.diffusion, hold.diffusion]).grown(draw.IMPLANT_ENCLOSURE).edges)
+
+# taps at both ends of the axis column, joined by the holding devices' gate rails in li1
+spine_low = snap(min(m.gate.y0 for m in spine) - 0.45 - draw.TAP_WIDTH)
+spine_high = snap(max(m.diffusion.y1 for m in spine) + 0.45)
+for y in (spine_low, spine_high):
+    tap = box(cell, "tap", -2.2, y, 2.2, y + draw.TAP_WIDTH)
+    box(cell, "psdm", *tap.grown(draw.IMPLANT_ENCLOSURE).edges)
+    for x in draw.cut_positions(-2.1, 2.1, draw.LICON, draw.LICON_SPACE):
+        draw.cut(cell, "licon", x, y + 0.12, draw.LICON)
+    box(cell, "li1", -VSS_RAIL[1], y + 0.12 - 0.08, VSS_RAIL[1], y + 0.29 + 0.08)
+for sign in (1, -1):
+    box(cell, "li1", sign * VSS_RAIL[0], spine_low + 0.04, sign * VSS_RAIL[1], spine_high + 0.37)
+
+# rsc rails up the axis column, down to the stem's p-tap and over to the string's centre
+rsc_tap = stem.islands[0].tap
+rail_low = snap(stem.bounds.y1 + 0.3)
+rsc_units = [name for name, (pair, _, _, _, inner) in units.items() if inner == "rsc"]
+rsc_y = middle_y(units[rsc_units[0]][0], 4)
+for sign in (1, -1):
+    x0, x1 = sorted((sign * RSC_RAIL[0], sign * RSC_RAIL[1]))
+    rail = box(cell, "met1", x0, rail_low, x1, rsc_y + 0.25)
+    via_stack(cell, "met1", "met2", sign * 2.55, rail_low + 0.2, 0.3, 0.4)
+    box(cell, "met2", sign * 2.55 - 0.19, rsc_tap.center[1], sign * 2.55 + 0.19, rail_low + 0.2)
+    via_stack(cell, "met1", "met2", sign * 2.55, rsc_tap.center[1], 0.3, draw.TAP_MET1)
+    box(cell, "met1", min(x0, sign * column_x(1)), rsc_y - 0.25, max(x1, sign * column_x(1)), rsc_y + 0.25)
+label(rail, "rsc")
+
+# lines from their turns up the axis to the last Cs switch
+for net, x in SPINE_LINES.items():
+    box(cell, "met4", x - 0.17, spine_lines[net] - 0.17, x + 0.17, line_tops[net] + 0.2)
+
+# Resistor field, both sides: each unit a column of two strips (half units two columns), its inner heads
+# joined in met1, its outer heads joined by a line in the gap beside it
+
+lines = {}
+for name, (pair, columns, gap, outer, inner) in units.items():
+    lx = gap_x(gap)
+    for c in columns:
+        left = snap(column_x(c) - RES_WIDTH / 2)
+        lower, upper = [draw.res_high_po(cell, left, pair_y(pair) + j * RES_PITCH_Y, RES_WIDTH, RES_LENGTH)
+                        for j in range(2)]
+        box(cell, "met1", lower.b.x0, lower.b.y0, lower.b.x1, upper.a.y1)
+        for head in (lower.a, upper.b):
+            box(cell, "met1", min(head.x0, lx - 0.15), head.y0, max(head.x1, lx + 0.15), head.y1)
+    lines.setdefault((outer, gap), set()).add(pair)
+for (net, g), pair in TAP_LINES.items():
+    for sign_net, sign_gap in ((net, g), (mirrored(net), -g - 1)):
+        lines[(sign_net, sign_gap)].add(pair)
+for (net, g), pairs in lines.items():
+    if sorted(pairs) != list(range(min(pairs), max(pairs) + 1)):
+        raise ValueError(f"the line of {net} in gap {g} skips a pair")
+    low = snap(pair_y(min(pairs)) + draw.RES_LICON_END)
+    if net in ("yp", "yn"):
+        low = min(low, y_link)
+    line = box(cell, "met1", gap_x(g) - 0.15, low, gap_x(g) + 0.15, pair_y(max(pairs)) + PAIR_PITCH - draw.RES_SPACE
+               - draw.RES_LICON_END)
+    lines[(net, g)] = line
+
+# markers over each side's strips
+for sign in (1, -1):
+    for pairs, low, high in (((1, 2), 1, FIELD_COLUMNS), ((0, 1), STEM_COLUMNS + 1, FIELD_COLUMNS - 1)):
+        x0, x1 = sorted((sign * (column_x(low) - RES_WIDTH / 2), sign * (column_x(high) + RES_WIDTH / 2)))
+        y1 = pair_y(pairs[1]) + (PAIR_PITCH - draw.RES_SPACE if pairs == (1, 2) else 0.5)
+        for layer in ("rpm", "psdm"):
+            box(cell, layer, *Rect(layer, x0, pair_y(pairs[0]), x1, y1).grown(draw.RES_MARKER_ENCLOSURE).edges)
+        if pairs == (1, 2):
+            box(cell, "psdm", x0 - draw.RES_MARKER_ENCLOSURE, y1, x1 + draw.RES_MARKER_ENCLOSURE, y1 + 1.0)
+
+# tracks along the pairs' middles, both sides on one slot
+field_tracks = {}
+for pair, slots in enumerate(SLOTS):
+    for right_net, slot in slots.items():
+        for net in (right_net, mirrored(right_net)):
+            y = middle_y(pair, slot)
+            inner = [column_x(c) for name, (p, columns, _, _, i) in units.items() if p == pair and i == net
+                     for c in columns]
+            outer = [gap_x(g) for (n, g), line in lines.items() if n == net and line.y0 <= y <= line.y1]
+            exits = [math.copysign(EXIT_X, stem_buses[net].center[0])] if pair == 0 and net in stem_buses else []
+            xs = inner + outer + exits
+            track = box(cell, "met2", min(xs) - 0.4, y - TRACK / 2, max(xs) + 0.4, y + TRACK / 2)
+            field_tracks[net] = track
+            label(track, net)
+            for x in inner:
                 via_stack(cell, "met1", "met2", x, y, 0.6, TRACK)
-for net, drawn in array_tracks.items():
-    if net not in ("outp", "outn"):
-        label(drawn[0], net)
+            for x in outer:
+                via_stack(cell, "met1", "met2", x, y, 0.32, TRACK)
 
-# Cs as CSA above a mirrored CSB, so that yn joins on the left and yp on the right
-cs_gap = 1.5
-cs_low = snap(array_center - cs_gap / 2 - draw.CAPM_MET3_ENCLOSURE - cs_length)
-cs_high = snap(array_center + cs_gap / 2 + draw.CAPM_MET3_ENCLOSURE)
-cs_x = snap(-cs_half + draw.CAP_TAB + draw.CAPM_VIA2_SPACE)
-csa = draw.mim_cap(cell, cs_x, cs_high, cs_width, cs_length, terminal="met3")
-mirrored = library.new_cell("csb_mirrored")
-csb = draw.mim_cap(mirrored, cs_x, cs_low, cs_width, cs_length, terminal="met3")
-cell.add(gdstk.Reference(mirrored, (0, 0), rotation=math.pi, x_reflection=True))
-for joined in (csa.bottom, csa.top):
-    box(cell, "met3", joined.x0, cs_low + cs_length - 0.5, joined.x1, cs_high + 0.5)
-middles = (snap(cs_low + cs_length / 2), snap(cs_high + cs_length / 2))
-yn_stub = box(cell, "met4", X_YN - TRUNK / 2, middles[0] - 0.5, -csb.top.x0, middles[0] + 0.5)
-yp_stub = box(cell, "met4", csa.top.x0, middles[1] - 0.5, -X_YN + TRUNK / 2, middles[1] + 0.5)
+# cmo along the top heads, onto both RL halves' ends
+cmo_y = snap(pair_y(2) + RES_PITCH_Y + RES_HEIGHT - draw.RES_HEAD + 0.45)
+cmo_columns = [column_x(c) for name, (p, columns, _, outer, _) in units.items() if outer == "cmo" for c in columns]
+cmo_track = box(cell, "met2", min(cmo_columns) - 0.4, cmo_y - TRACK / 2, X_CMO + 0.4, cmo_y + TRACK / 2)
+for x in cmo_columns:
+    via_stack(cell, "met1", "met2", x, cmo_y, 0.6, TRACK)
+label(cmo_track, "cmo")
 
-# CC over the right of the array
-cc_width, cc_length = CAPACITORS["CC"]
-cc = draw.mim_cap(cell, CC_X, snap(array_center - cc_length / 2), cc_width, cc_length, terminal="met3")
-cmo_tracks = array_tracks["cmo"]
-box(cell, "met3", cc.bottom.x0, min(t.y0 for t in cmo_tracks), cc.bottom.x1, max(t.y1 for t in cmo_tracks))
-for track in cmo_tracks:
-    via_stack(cell, "met2", "met3", cc.bottom.center[0], track.center[1], draw.CAP_TAB, TRACK)
-box(cell, "met4", cc.top.x0, cc.top.center[1] - 0.5, X_VCMFB + TRUNK / 2, cc.top.center[1] + 0.5)
+# the outputs land on their RL ends' top heads, clear of cmo
+out_y = snap(pair_y(2) + PAIR_PITCH - draw.RES_SPACE - draw.RES_LICON_END - 0.5)
+for x in (X_OUTP, -X_OUTP):
+    via_stack(cell, "met1", "met4", snap(x + math.copysign(0.05, x)), out_y, 0.6, 0.6)
+for net in ("rsp1", "rsn1"):
+    label(field_tracks[net], net)
 
 # p-tap ring round everything below the PMOS well
-ring_top = snap(max(max(t.y1 for t in sum(array_tracks.values(), [])) + 0.5, cs_high + cs_length + 0.4,
-                    cc.bottom_plate.y1 + 0.2))
+ring_top = snap(pair_y(FIELD_PAIRS - 1) + PAIR_PITCH - draw.RES_SPACE + 0.5)
 p_ring = draw.tap_ring(cell, "p", -HALF_WIDTH, 0.0, HALF_WIDTH, ring_top + draw.TAP_WIDTH)
 vss_rail = box(cell, "met2", -HALF_WIDTH, 0.0, HALF_WIDTH, draw.TAP_WIDTH)
 for x in range(math.ceil(-HALF_WIDTH) + 1, math.floor(cmfb_x) - 1, 5):
@@ -814,9 +1116,6 @@ for net in ("outp", "outn"):
 
 # Trunks joining the bands
 
-yp_column = terminals["yp"][0][0]
-yn_landing = track_y("inner", INNER_SLOTS - 1)
-yp_landings = [array_columns[yp_column][0].a.center[1], array_columns[yp_column][1].b.center[1]]
 for sign in (-1, 1):
     d, y, x, out, s = ("dp", "yn", "xp", "outp", "sp") if sign < 0 else ("dn", "yp", "xn", "outn", "sn")
     x_d, x_y, x_x, x_out, x_s, x_vdd = (-sign * value for value in (X_DP, X_YN, X_XP, X_OUTP, X_SP, X_VDD))
@@ -826,10 +1125,8 @@ for sign in (-1, 1):
     for bus in (mirror_buses[0][d], mirror_buses[1][d], well_buses[d]):
         land(x_d, bus)
 
-    # Y to the mirror, the follower, Rs and Cs
-    stub = yn_stub if sign < 0 else yp_stub
-    ends = [yn_landing + 0.3] if sign < 0 else [y_land + 0.5 for y_land in yp_landings]
-    trunk(x_y, mirror_buses[0][y].y0, max([stub.y1] + ends))
+    # Y to the mirror, the follower, the string and the Cs columns
+    trunk(x_y, mirror_buses[0][y].y0, max(y_links[y].y1, cross_y[y] + 0.2) + 0.1)
     for bus in (mirror_buses[0][y], mirror_buses[1][y], well_buses[y]):
         land(x_y, bus)
 
@@ -838,9 +1135,9 @@ for sign in (-1, 1):
     for bus in (gate_buses[x], well_buses[x], cascode_drains[x]):
         land(x_x, bus)
 
-    # outputs
+    # outputs, past their RL ends
     trunk(x_out, well_buses[out].y0, load_buses[out].y1)
-    for bus in [well_buses[out], load_buses[out]] + array_tracks[out]:
+    for bus in (well_buses[out], load_buses[out]):
         land(x_out, bus)
 
     # between the current sources and their cascodes
@@ -852,11 +1149,6 @@ for sign in (-1, 1):
     trunk(x_vdd, dnw_ring_top.y0, vdd_bottom.y1)
     for rail in (dnw_ring_top, vdd_bottom):
         via_stack(cell, "met1", "met4", x_vdd, rail.center[1], TRUNK, draw.TAP_MET1)
-
-# Rs ends, yn on inner heads and yp on outer heads
-via_stack(cell, "met1", "met4", X_YN, yn_landing, TRUNK, TRACK)
-for y in yp_landings:
-    via_stack(cell, "met1", "met4", -X_YN, y, TRUNK, 1.0)
 
 # reference and bias cascodes
 for upper, lower, net in ((mr1, mr2, "pr"), (mt1, mt2, "pt")):
@@ -870,15 +1162,145 @@ for upper, lower, net in ((mr1, mr2, "pr"), (mt1, mt2, "pt")):
 ib_trunk = trunk(X_IB, ib_bus.y0, n_ring_top + 0.6)
 land(X_IB, ib_bus)
 
+# CC over the loads' sources, clear of their drain buses, its plates out to the CMFB trunks on the right
+cc_w, cc_l = CAPACITORS["CC"]
+cc_y0 = snap(max(load_buses[net].y1 for net in ("outp", "outn")) + draw.CAPM_MET3_SPACE + draw.CAPM_MET3_ENCLOSURE)
+cc_y1 = snap(load_row.diffusion.y1)
+cc_x0 = 1.5
+cc_x1 = snap(cc_x0 + cc_w * cc_l / (cc_y1 - cc_y0))
+cc_capm = box(cell, "capm", cc_x0, cc_y0, cc_x1, cc_y1)
+cc_plate = box(cell, "met3", *cc_capm.grown(draw.CAPM_MET3_ENCLOSURE).edges)
+cc_top = box(cell, "met4", *cc_capm.grown(-draw.CAPM_MET4_INSET).edges)
+draw.cut_array(cell, "via3", cc_x0 + draw.CAPM_VIA3_INSET, cc_y0 + draw.CAPM_VIA3_INSET, cc_x1 - draw.CAPM_VIA3_INSET,
+               cc_y1 - draw.CAPM_VIA3_INSET, draw.VIA3, draw.VIA3_SPACE)
+cc_middle = snap((cc_y0 + cc_y1) / 2)
+cc_bottom = box(cell, "met3", cc_plate.x1 - 0.1, cc_middle - 1.5, X_CMO + 0.3, cc_middle - 0.9)
+box(cell, "met4", cc_top.x1 - 0.1, cc_middle + 0.5, X_VCMFB + 0.3, cc_middle + 1.1)
+cc_vcmfb = Rect("met4", X_VCMFB - 0.3, cc_middle + 0.5, X_VCMFB + 0.3, cc_middle + 1.1)
+
 # CMFB nets down the right side
-for x, net, upper in ((X_VCMFB, "vcmfb", [cmfb_load_buses["vcmfb"], vcmfb_bus]),
+for x, net, upper in ((X_VCMFB, "vcmfb", [cmfb_load_buses["vcmfb"], vcmfb_bus, cc_vcmfb]),
                       (X_NBIAS, "nbias", [cascode_sources["nbias"]]),
                       (X_SIDE, "xcmfb_side", [cmfb_load_buses["xcmfb_side"]]),
-                      (X_CMO, "cmo", cmo_tracks)):
+                      (X_CMO, "cmo", [cmo_track, cc_bottom])):
     reached = [cmfb_buses[net]] + upper
     trunk(x, min(bus.y0 for bus in reached), max(bus.y1 for bus in reached))
     for bus in reached:
-        land(x, bus)
+        if bus.layer != "met4":
+            land(x, bus)
+
+# Select inputs: each an inverter on vdd over a weak pull-down, and the two steering drivers on cmi,
+# in columns left to right: gf driver, ge driver, sel_n4, sel_n5, sel_n0 to sel_n3
+
+SELECT_COLUMNS = ["GF", "GE", 4, 5, 0, 1, 2, 3]
+sel_y = 15.2
+ntap = draw.tap_strip(cell, "n", SELECT_X - 0.5, sel_y, SELECT_X + 7 * SELECT_PITCH + 0.8, sel_y + draw.TAP_WIDTH,
+                      well=False)
+y_p = snap(ntap.tap.y1 + 0.3)
+y_n = snap(y_p + 1.9)
+box(cell, "nwell", ntap.tap.x0 - draw.NWELL_ENCLOSURE, sel_y - draw.NWELL_ENCLOSURE,
+    ntap.tap.x1 + draw.NWELL_ENCLOSURE, y_p + 1.5)
+ptap = draw.tap_strip(cell, "p", SELECT_X - 0.5, snap(y_n + 0.95), SELECT_X + 7 * SELECT_PITCH + 0.8,
+                      snap(y_n + 0.95 + draw.TAP_WIDTH))
+box(cell, "met1", ptap.terminal.x1 - 0.1, ptap.terminal.y0, HALF_WIDTH - draw.TAP_WIDTH / 2, ptap.terminal.y1)
+y_pd = snap(ptap.tap.y1 + 0.3)
+X_VDD_SELECT = 35.0
+
+select = {}
+for k, role in enumerate(SELECT_COLUMNS):
+    x = snap(SELECT_X + k * SELECT_PITCH)
+    driver = isinstance(role, str)
+    kind_p, w_p, l_p = SMALL["GP" if driver else "SELP"]
+    kind_n, w_n, l_n = SMALL["GN" if driver else "SELN"]
+    p = draw.small_mos(cell, kind_p, x, y_p, w_p, l_p, pad=None, reach=snap(1.24 - w_p), well=False)
+    n = draw.small_mos(cell, kind_n, x, y_n, w_n, l_n, pad="low", pad_shift=-0.45)
+
+    # drains joined in li1 up the gap, sources down to the n-tap and up to the p-tap
+    drain_x = p.drain.center[0]
+    box(cell, "li1", drain_x - 0.085, p.diffusion.y1 - 0.1, drain_x + 0.085, n.diffusion.y0 + 0.1)
+    source_x = n.source.center[0]
+    box(cell, "li1", source_x - 0.085, n.diffusion.y1 - 0.1, source_x + 0.085, ptap.tap.y0 + 0.2)
+    if not driver:
+        box(cell, "li1", source_x - 0.085, ntap.tap.y1 - 0.2, source_x + 0.085, p.diffusion.y0 + 0.1)
+    select[role] = (x, p, n)
+
+    # weak pull-down above, its gate on vdd, its source on the p-tap and its drain on the input
+    if not driver:
+        kind_d, w_d, l_d = SMALL["SELD"]
+        down = draw.small_mos(cell, kind_d, snap(x - 0.295), y_pd, w_d, l_d, pad="high", vertical=True)
+        box(cell, "li1", down.source.x0 + 0.06, ptap.tap.y0 + 0.2, down.source.x1 - 0.06, down.source.y1)
+        select[role] = (x, p, n, down)
+
+# supply: vdd up to the isolated wells' ring, the pull-downs' gates on it; cmi to the drivers' sources
+vdd_riser = box(cell, "met2", X_VDD_SELECT - 0.15, ntap.terminal.y0, X_VDD_SELECT + 0.15, wells.ring.center[1] + 0.15)
+box(cell, "met1", X_VDD_SELECT - 0.2, ntap.terminal.y0, ntap.terminal.x0 + 0.1, ntap.terminal.y1)
+via_stack(cell, "met1", "met2", X_VDD_SELECT, ntap.terminal.center[1], 0.3, draw.TAP_MET1)
+via_stack(cell, "met1", "met2", X_VDD_SELECT, wells.ring.center[1], 0.3, draw.TAP_MET1)
+gate_row = [select[role][3].gate for role in SELECT_COLUMNS if not isinstance(role, str)]
+box(cell, "met1", X_VDD_SELECT - 0.2, gate_row[0].y0, gate_row[-1].x1, gate_row[0].y1)
+via_stack(cell, "met1", "met2", X_VDD_SELECT, gate_row[0].center[1], 0.3, gate_row[0].height)
+cmi_y = select["GF"][1].source.center[1]
+box(cell, "met2", X_CMI[1] - 0.19, cmi_y - 0.19, select["GE"][1].source.center[0] + 0.19, cmi_y + 0.19)
+via_stack(cell, "met2", "met3", X_CMI[1], cmi_y, 0.38, 0.38)
+for role in ("GF", "GE"):
+    pad = select[role][1].source
+    box(cell, "met1", pad.x0, cmi_y - 0.175, pad.x1, cmi_y + 0.175)
+    draw.cut(cell, "via1", pad.center[0] - draw.VIA1 / 2, cmi_y - draw.VIA1 / 2, draw.VIA1)
+
+
+def riser(x, y0, y1):
+    """A met2 riser with via1 onto met1 at y0."""
+    draw.cut(cell, "via1", snap(x - draw.VIA1 / 2), snap(y0 - draw.VIA1 / 2), draw.VIA1)
+    return box(cell, "met2", x - 0.13, min(y0, y1) - 0.16, x + 0.13, max(y0, y1) + 0.16)
+
+
+# steering gates up into the islands' gate buses
+for role, net in (("GF", "gf"), ("GE", "ge")):
+    n = select[role][2]
+    x = n.drain.center[0]
+    box(cell, "met1", n.drain.x0, n.drain.center[1] - 0.175, n.drain.x1, n.drain.center[1] + 0.175)
+    riser(x, n.drain.center[1], well_gates[net].center[1])
+    via_stack(cell, "met1", "met2", x, well_gates[net].center[1], 0.26, GATE_BUS)
+
+# inputs: pull-down drain to the inverter's gate, and out to the pin at the right edge in met3
+pins = {}
+for k, role in enumerate(SELECT_COLUMNS):
+    if isinstance(role, str):
+        continue
+    x, p, n, down = select[role]
+    gate = n.gate
+    top = down.drain.center[1]
+    riser(gate.center[0], gate.center[1], top)
+    box(cell, "met1", min(gate.center[0] - 0.16, down.drain.x0), top - 0.16, max(gate.center[0] + 0.16, down.drain.x1),
+        top + 0.16)
+    draw.cut(cell, "via1", snap(gate.center[0] - draw.VIA1 / 2), snap(top - draw.VIA1 / 2), draw.VIA1)
+    y_pin = snap(top - (len(SELECT_COLUMNS) - 1 - k) * 0.85)
+    via_stack(cell, "met2", "met3", gate.center[0], top, 0.38, 0.38)
+    box(cell, "met3", gate.center[0] - 0.19, y_pin - 0.2, gate.center[0] + 0.19, top)
+    pins[f"sel_n{role}"] = box(cell, "met3", gate.center[0] - 0.19, y_pin - 0.2, HALF_WIDTH, y_pin + 0.2)
+
+# outputs: line0 to line3 up to the stem's lane, line4 and line5 over to the drivers' gates
+for k, role in enumerate(SELECT_COLUMNS):
+    if isinstance(role, str):
+        continue
+    x, p, n, down = select[role]
+    x_drain = n.drain.center[0]
+    box(cell, "met1", n.drain.x0, n.drain.center[1] - 0.175, n.drain.x1, n.drain.center[1] + 0.175)
+    if role < 4:
+        turn = snap(down.drain.y1 + 0.5 + role * 0.45)
+        riser(x_drain, n.drain.center[1], turn)
+        target = X_LINES[role]
+        box(cell, "met2", min(x_drain, target) - 0.13, turn - 0.13, max(x_drain, target) + 0.13, turn + 0.13)
+        box(cell, "met2", target - 0.13, turn, target + 0.13, line_buses[f"line{role}"].y1)
+    else:
+        drv = select["GE" if role == 4 else "GF"][2].gate
+        level = drv.center[1] if role == 4 else snap(y_n + 0.9)
+        riser(x_drain, n.drain.center[1], level)
+        via_stack(cell, "met2", "met3", x_drain, level, 0.38, 0.38)
+        box(cell, "met3", drv.center[0] - 0.19, level - 0.19, x_drain + 0.19, level + 0.19)
+        box(cell, "met3", drv.center[0] - 0.19, drv.center[1] - 0.19, drv.center[0] + 0.19, level + 0.19)
+        via_stack(cell, "met1", "met3", drv.center[0], drv.center[1], 0.32, 0.32)
+        label(Rect("met3", drv.center[0] - 0.19, level - 0.19, x_drain + 0.19, level + 0.19), f"line{role}")
 
 # Ports
 
@@ -886,6 +1308,8 @@ for net in ("inp", "inn"):
     draw.port(cell, Rect("met2", -HALF_WIDTH, well_gates[net].y0, -HALF_WIDTH + 1.0, well_gates[net].y1), net)
 for net in ("outp", "outn"):
     draw.port(cell, Rect("met3", HALF_WIDTH - 1.0, well_buses[net].y0, HALF_WIDTH, well_buses[net].y1), net)
+for net, pin in pins.items():
+    draw.port(cell, Rect("met3", HALF_WIDTH - 1.0, pin.y0, HALF_WIDTH, pin.y1), net)
 draw.port(cell, Rect("met4", ib_trunk.x0, ib_trunk.y1 - 0.6, ib_trunk.x1, ib_trunk.y1), "ib")
 draw.port(cell, vdd_rail, "vdd")
 draw.port(cell, vss_rail, "vss")
@@ -898,7 +1322,7 @@ top = library.new_cell("postamp_cell")
 top.add(gdstk.Reference(cell, (-outline.x0, -outline.y0)))
 top.flatten()
 library.remove(cell)
-library.remove(mirrored)
+library.remove(half)
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
 library.write_gds(OUTPUT)
 print(f"wrote {OUTPUT.relative_to(ROOT)}: {outline.width:.2f} x {outline.height:.2f} um, "
