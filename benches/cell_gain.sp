@@ -7,11 +7,12 @@ VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 VSIG vid 0 dc 0 ac 1
 XFE vid inp inn frontend
-XDUT inp inn midp midn ib1 vdd 0 postamp_cell
+XDUT inp inn midp midn ib1 0 0 0 0 0 0 vdd 0 postamp_cell
 XBIAS en ib1 ib2 ib3 vdd 0 postamp_bias
 
 * cell 2 as the load, with the limiting stage after it; no servo, so its output may sit off centre
-XNEXT midp midn outp outn ib2 vdd 0 postamp_cell
+* Both cells have their select pins on vss, which is full gain.
+XNEXT midp midn outp outn ib2 0 0 0 0 0 0 vdd 0 postamp_cell
 VDDL vddl 0 {vdd}
 XLOAD outp outn vddl limiter
 * the servo's sink, unused here, loaded by a diode like the cells'
