@@ -758,9 +758,10 @@ label(stem.islands[0].tap, "rsc")
 box(cell, "nsdm", stem.bounds.x0 + 0.4, hull_top + draw.TAP_RING_INSET - draw.IMPLANT_ENCLOSURE, stem.bounds.x1 - 0.4,
     stem.islands[0].hole.y0 - draw.TAP_RING_INSET + draw.IMPLANT_ENCLOSURE)
 
-# lines along the stem's lower margin and out to the right, line0 lowest
+# Lines along the stem's lower margin, line0 lowest. Each runs out to the left as far as to its riser on the
+# right, so that it passes the field's P and N sides alike and couples equally into both taps of a pair.
 line_nets = ["line3", "line2", "line1", "line0"]
-line_spans = {net: (stem_diffusion.x0 - 0.2, x + 0.3) for net, x in zip(reversed(line_nets), X_LINES)}
+line_spans = {net: (-x - 0.3, x + 0.3) for net, x in zip(reversed(line_nets), X_LINES)}
 line_buses = buses("met2", line_nets, stem_y - 0.65, -1, GATE_BUS, line_spans, GATE_BUS_PITCH - GATE_BUS)
 for net, bus in line_buses.items():
     label(bus, net)
@@ -796,7 +797,7 @@ for k, (name, mos) in enumerate(stem_left):
 
 # lines up over the stem in met4, then in along the axis to the Cs switches
 SPINE_LINES = {"line0": -0.975, "line1": -0.325, "line2": 0.325, "line3": 0.975}
-STEM_LINES = {"line0": -3.85, "line1": -3.0, "line2": 3.7, "line3": 4.55}
+STEM_LINES = {"line0": -4.25, "line1": -3.4, "line2": 4.1, "line3": 4.95}
 jog = {"line1": 0.4, "line2": 0.4, "line0": 1.15, "line3": 1.15}
 
 
@@ -968,6 +969,7 @@ for (net, g), pairs in lines.items():
     line = box(cell, "met1", gap_x(g) - 0.15, low, gap_x(g) + 0.15, pair_y(max(pairs)) + PAIR_PITCH - draw.RES_SPACE
                - draw.RES_LICON_END)
     lines[(net, g)] = line
+    label(line, net)
 
 # markers over each side's strips
 for sign in (1, -1):
