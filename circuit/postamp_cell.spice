@@ -32,8 +32,8 @@ XM6A sn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 nf=40 ad=43.5 as=45.67 
 XM6B xn ib sn vdd sky130_fd_pr__pfet_01v8 w=315 l=0.35 nf=30 ad=45.67 as=48.72 pd=323.7 ps=345.3 $ as XM5B
 
 * flipped voltage followers
-XM1 xp inp yp yp sky130_fd_pr__nfet_01v8 w=162 l=0.35 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1 $ gm/ID 16.6, 0.5 mA; wide for a low VGS, which lifts Y and gives M3 its headroom
-XM2 xn inn yn yn sky130_fd_pr__nfet_01v8 w=162 l=0.35 nf=12 ad=23.49 as=27.4 pd=165.5 ps=193.1 $ as XM1
+XM1 xp inp yp yp sky130_fd_pr__nfet_01v8 w=148.5 l=0.35 nf=12 ad=21.53 as=25.12 pd=152 ps=177.3 $ gm/ID 16, 0.5 mA; its density lies between the cascode's at codes 2-6 and at code 0, so VDS7 - VDS3 stays within 11 mV
+XM2 xn inn yn yn sky130_fd_pr__nfet_01v8 w=148.5 l=0.35 nf=12 ad=21.53 as=25.12 pd=152 ps=177.3 $ as XM1
 XM3 yp xp s3 vss sky130_fd_pr__nfet_01v8 w=72 l=0.35 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ gm/ID 12.9, 0.5 mA; short and wide for a low VGS at X, which leaves the sources room at 1.71 V
 XM4 yn xn s4 vss sky130_fd_pr__nfet_01v8 w=72 l=0.35 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ as XM3
 
@@ -90,29 +90,29 @@ XRSN10 rsn9 rsn10 vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 XRSN11 rsn10 rsc vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 
 * ladder switches, in isolated p-wells tied to the string's centre
-XSW6 t6p line0 t6n rsc sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=8 ad=17.4 as=20.3 pd=124.6 ps=145.4 $ first guess, series switch at 18 dB
-XSW5 t5p line1 t5n rsc sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=6 ad=13.05 as=15.225 pd=93.5 ps=109.1 $ first guess
-XSW4 t4p line2 t4n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=62.3 ps=93.5 $ first guess
-XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 nf=4 ad=6.525 as=9.79 pd=46.7 ps=70.1 $ first guess
+XSW6 t6p line0 t6n rsc sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ 9.5 ohm at ss_hot, series at 18 dB in both cells
+XSW5 t5p line1 t5n rsc sky130_fd_pr__nfet_01v8_lvt w=105 l=0.15 nf=7 ad=17.4 as=17.4 pd=122.3 ps=122.3 $ 13.5 ohm at ss_hot, under Rs(15 dB) / 50
+XSW4 t4p line2 t4n rsc sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ 19 ohm at ss_hot, under Rs(12 dB) / 50
+XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 24 ohm at ss_hot, under Rs(9 dB) / 50
 
 * Cs: a fixed part for 6 dB and a switched section for each ladder switch
 * Each section is two MIM capacitors with their bottom plates on the inner nodes, which sit at the
 * virtual ground when the section's switch is on and are held by an off device when it is not.
-XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ first guess, half of the fixed part
-XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ other half, turned so that each bottom plate loads one side
-XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ first guess
-XCS6N yn c6n sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ as XCS6P
-XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ first guess
-XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ as XCS5P
-XCS4P yp c4p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ first guess
-XCS4N yn c4n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ as XCS4P
-XCS3P yp c3p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ first guess
-XCS3N yn c3n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as XCS3P
-XCW6 c6p line0 c6n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16 $ first guess
-XCW5 c5p line1 c5n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ first guess
-XCW4 c4p line2 c4n vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ first guess
-XCW3 c3p line3 c3n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ first guess
-XCH6P c6p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held off, about 1 Gohm of leakage
+XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 $ 9 fF; the string and the open sections give most of Rs*C at codes 2 to 0
+XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 $ other half, turned so that each bottom plate loads one side
+XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=11.95 l=11.95 $ 146 fF in series with XCS6N; holds Rs*C at code 6
+XCS6N yn c6n sky130_fd_pr__cap_mim_m3_1 w=11.95 l=11.95 $ as XCS6P
+XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45 $ 112 fF in series with XCS5N; holds Rs*C at code 5
+XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45 $ as XCS5P
+XCS4P yp c4p sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 87 fF in series with XCS4N; holds Rs*C at code 4
+XCS4N yn c4n sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ as XCS4P
+XCS3P yp c3p sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 77 fF in series with XCS3N; holds Rs*C at code 3
+XCS3N yn c3n sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ as XCS3P
+XCW6 c6p line0 c6n vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 82 ohm at ss_hot with the plates at rsc, pole of the section at 12 GHz
+XCW5 c5p line1 c5n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 113 ohm, pole at 11 GHz, as XCW6
+XCW4 c4p line2 c4n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 129 ohm, pole at 13 GHz, as XCW6
+XCW3 c3p line3 c3n vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16 $ 139 ohm, pole at 13 GHz, as XCW6
+XCH6P c6p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, held off: leakage only, about 1 fF
 XCH6N c6n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
 XCH5P c5p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
 XCH5N c5n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
@@ -124,16 +124,16 @@ XCH3N c3n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * 1:2 mirror with cascodes biased from the input common mode, so VDS7 = VY
 XM7 dp xp s7 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM3
 XM8 dn xn s8 vss sky130_fd_pr__nfet_01v8 w=144 l=0.35 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1 $ 2 x XM4
-XM11 outp cmi dp dp sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ 18 of the 24 fingers of 2 x XM1; body on its own source as for XM1
+XM11 outp cmi dp dp sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ 18 of 24 fingers of 13.5 um; all 24 keep the old drain area on each output; body on its own source as for XM1
 XM12 outn cmi dn dn sky130_fd_pr__nfet_01v8 w=243 l=0.35 nf=18 ad=35.24 as=39.15 pd=248.2 ps=275.8 $ as XM11
 * Steering cascodes: the other 6 fingers carry a share of each mirror's current to the opposite
 * output, 3/21 at code 1 and 6/24 at code 0, so each output keeps its 24 fingers of drain and its DC current.
-XM11E outn ge dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ 3 fingers
-XM11F outn gf dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ 3 fingers
-XM12E outp ge dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ as XM11E
-XM12F outp gf dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=5.87 pd=55.7 ps=41.8 $ as XM11F
+XM11E outn ge dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3 fingers, 3/21 of the current across at code 1
+XM11F outn gf dp dp sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ 3 fingers, with XM11E 6/24 across at code 0
+XM12E outp ge dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ as XM11E
+XM12F outp gf dn dn sky130_fd_pr__nfet_01v8 w=40.5 l=0.35 nf=3 ad=7.83 as=7.83 pd=55.16 ps=55.16 $ as XM11F
 
-* steering gates: cmi when the line is high, vss when it is low
+* steering gates: cmi when the line is low (codes 1 and 0), vss when it is high
 XGEP ge line4 cmi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XGEN ge line4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XGFP gf line5 cmi vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
