@@ -19,8 +19,8 @@ OUTPUT = ROOT / "build/gds/postamp_cell.gds"
 
 # Kit device, finger width, l and fingers of each transistor
 TRANSISTORS = {
-    "M1": ("nfet_01v8", 13.5, 0.35, 12),
-    "M2": ("nfet_01v8", 13.5, 0.35, 12),
+    "M1": ("nfet_01v8", 12.375, 0.35, 12),
+    "M2": ("nfet_01v8", 12.375, 0.35, 12),
     "M11": ("nfet_01v8", 13.5, 0.35, 18),
     "M12": ("nfet_01v8", 13.5, 0.35, 18),
     "M11E": ("nfet_01v8", 13.5, 0.35, 3),
@@ -47,14 +47,14 @@ TRANSISTORS = {
     "MC5": ("nfet_01v8", 7.5, 1.0, 2),
     "MC3": ("pfet_01v8_lvt", 9.0, 1.0, 4),
     "MC4": ("pfet_01v8_lvt", 9.0, 1.0, 4),
-    "SW6": ("nfet_01v8_lvt", 7.5, 0.15, 16),   # drawn in two halves, one each side of the axis
-    "SW5": ("nfet_01v8_lvt", 7.5, 0.15, 12),
-    "SW4": ("nfet_01v8_lvt", 7.5, 0.15, 8),
-    "SW3": ("nfet_01v8_lvt", 7.5, 0.15, 6),
-    "CW6": ("nfet_01v8", 2.0, 0.15, 5),        # odd fingers, centred on the axis
-    "CW5": ("nfet_01v8", 1.6, 0.15, 5),
-    "CW4": ("nfet_01v8", 1.2, 0.15, 5),
-    "CW3": ("nfet_01v8", 1.335, 0.15, 3),
+    "SW6": ("nfet_01v8_lvt", 7.5, 0.15, 20),   # drawn in two halves, one each side of the axis
+    "SW5": ("nfet_01v8_lvt", 7.5, 0.15, 14),
+    "SW4": ("nfet_01v8_lvt", 7.5, 0.15, 10),
+    "SW3": ("nfet_01v8_lvt", 7.5, 0.15, 8),
+    "CW6": ("nfet_01v8", 4.4, 0.15, 5),        # odd fingers, centred on the axis
+    "CW5": ("nfet_01v8", 3.2, 0.15, 5),
+    "CW4": ("nfet_01v8", 2.8, 0.15, 5),
+    "CW3": ("nfet_01v8", 2.6, 0.15, 5),
 }
 UNIT_FINGERS = 2                        # of a mirror unit
 
@@ -73,13 +73,13 @@ RES_WIDTH, RES_LENGTH = 5.73, 2.2
 RD_STRIPS = {"RD3": 4, "RD4": 4, "RD7": 8, "RD8": 8}
 RCM = (0.35, 34.0, 3)                   # width, length, segments
 
-# MIM capacitors, w and l; the Cs capacitors are drawn at the width of their column, area kept
+# MIM capacitors, w and l; the Cs sections are drawn at the width of their column, area kept
 CAPACITORS = {
-    "CSA": (5.0, 5.0), "CSB": (5.0, 5.0),
-    "CS6P": (12.0, 12.0), "CS6N": (12.0, 12.0),
-    "CS5P": (10.0, 10.0), "CS5N": (10.0, 10.0),
-    "CS4P": (8.0, 8.0), "CS4N": (8.0, 8.0),
-    "CS3P": (7.0, 7.0), "CS3N": (7.0, 7.0),
+    "CSA": (1.95, 1.95), "CSB": (1.95, 1.95),
+    "CS6P": (11.95, 11.95), "CS6N": (11.95, 11.95),
+    "CS5P": (10.45, 10.45), "CS5N": (10.45, 10.45),
+    "CS4P": (9.15, 9.15), "CS4N": (9.15, 9.15),
+    "CS3P": (8.6, 8.6), "CS3N": (8.6, 8.6),
     "CC": (17.0, 17.0),
 }
 
@@ -586,7 +586,8 @@ for net in ("s3", "s4", "s7", "s8"):
 
 # Isolated p-wells, M1 and M2 in A B B A with the cascodes round them in C D ... D C
 
-well_kind, well_width, well_length, _ = device("M1")
+well_kind, _, well_length, _ = device("M1")
+well_width = max(device(name)[1] for island in ISLANDS for name in island)
 island_fingers = split([name for island in ISLANDS for name in island])
 gate_nets = ["inp", "inn", "cmi", "ge", "gf"]
 GATE_MARGIN = 0.65 + (len(gate_nets) - 1) * GATE_BUS_PITCH + GATE_BUS + 0.2
@@ -619,7 +620,8 @@ for island, hole in zip(ISLANDS, wells.islands):
 pair = [mos for name, mos in island_rows if name in ("M1", "M2")]
 pair_right = max(m.drain.x1 for m in pair) + 0.3
 sample = island_rows[0][1]
-drain_nets, source_nets = ["outp", "xp", "xn", "outn"], ["yn", "dp", "dn", "yp"]
+# The followers' fingers are shorter than the cascodes', so the Y buses take the middle of the source straps.
+drain_nets, source_nets = ["outp", "xp", "xn", "outn"], ["dp", "yn", "yp", "dn"]
 port_ends = {"outp": [HALF_WIDTH - 0.4], "outn": [HALF_WIDTH - 0.4]}
 well_buses = spread(drain_nets, sample.drain, own_spans(island_rows, "drain", drain_nets, port_ends))
 well_buses |= spread(source_nets, sample.source, own_spans(island_rows, "source", source_nets))
@@ -830,9 +832,9 @@ columns_p = ["CS6P", "CS5P", "CS4P", "CS3P", "CSA"]
 plates, capms = {}, {}
 for name in columns_p:
     w, l = CAPACITORS[name]
-    length = snap(w * l / mim_width)
+    width, length = (w, l) if name == "CSA" else (mim_width, snap(w * l / mim_width))
     top = snap(plate_top - draw.CAPM_MET3_ENCLOSURE)
-    capms[name] = Rect("capm", mim_x0, snap(top - length), MIM_X1, top)
+    capms[name] = Rect("capm", mim_x0, snap(top - length), snap(mim_x0 + width), top)
     plates[name] = capms[name].grown(draw.CAPM_MET3_ENCLOSURE, "met3")
     plate_top = snap(plates[name].y0 - draw.CAPM_MET3_SPACE)
 for name in columns_p:
