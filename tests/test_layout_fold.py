@@ -54,6 +54,18 @@ class FoldTest(unittest.TestCase):
         self.assertDevice("X5", ["n", "vdd", "d", "b"], "sky130_fd_pr__nfet_01v8", dict(single, l=0.15))
         self.assertDevice("X6", ["n", "g", "d", "b"], "sky130_fd_pr__nfet_01v8_lvt", dict(single, l=0.15))
 
+    def test_mirrored_halves_fold(self):
+        # the second half comes out turned, so its drain junction lands on the folded source
+        folded = fold.fold((CASES / "fold_switch.spice").read_text())
+        devices = devices_of(folded.text)
+        self.assertEqual(sorted(devices), ["X0", "X2"])
+        nodes, model, values = devices["X0"]
+        self.assertEqual((nodes, model), (["tp", "g", "tn", "b"], "sky130_fd_pr__nfet_01v8_lvt"))
+        for key, value in {"w": 4, "l": 0.15, "nf": 2, "ad": 1.3, "as": 1.3, "pd": 13, "ps": 13}.items():
+            self.assertAlmostEqual(values[key], value, places=9, msg=key)
+        self.assertEqual(devices["X2"][0], ["tp", "g", "tn", "vss"])
+        self.assertIn("R0 tp tn b sky130_fd_pr__res_high_po_5p73 l=2.2", folded.text.splitlines())
+
     def test_other_cards_kept(self):
         lines = self.folded.text.splitlines()
         for line in ("C0 d g 1.5e-16", "C1 n b 2e-16", "Cw2 s vdd 3.25e-17", "R0 s b 100",
