@@ -145,7 +145,6 @@ CS_SWITCHES = {"SW3": "CW3", "SW4": "CW4", "SW5": "CW5", "SW6": "CW6"}
 RS_CHAIN = ["yp", "RSP1", "rsp1", "RSP2", "rsp2", "RSP3", "t6p", "RSP4", "t5p", "RSP5", "rsp5", "RSP6",
             "t4p", "RSP7", "rsp7", "RSP8", "t3p", "RSP9", "rsp9", "RSP10", "rsp10", "RSP11", "rsc"]
 RL_CHAIN = ["outn", "RLN1", "rln1", "RLN2", "rln2", "RLN3", "rln3", "RLN4", "cmo"]
-HALF_UNITS = {"RSP3", "RSP6"}
 
 # Resistor field, the side right of the axis: unit, pair of rows, columns from the axis and the gap
 # (between column g and g + 1) that holds its outer line. The left side is the mirror image.
@@ -172,9 +171,8 @@ PAIR_CHANNEL = 1.6                      # between the PMOS rows whose gate bars 
 WIDE_SPACE = 0.3                        # met1 and met2 beside shapes over 3 um wide
 TRUNK = 0.6                             # met4 columns
 SIGNAL_BUS = 0.6                        # met3 buses over straps, narrow against coupling
-TRACK = 0.5                             # met2 tracks of the resistor array
+TRACK = 0.5                             # met2 tracks of the resistor field
 TRACK_PITCH = 0.85
-INNER_SLOTS = 5                         # tracks between the array's rows, the top one kept for yn
 GATE_BUS = 0.4                          # met2 gate buses inside the isolated wells
 GATE_BUS_PITCH = 0.7
 ISLAND_MARGIN = 0.44                    # hole edge to the row's diffusion
@@ -192,9 +190,8 @@ X_VCMFB, X_NBIAS, X_SIDE, X_CMO = 44.0, 45.2, 46.4, 47.6
 
 # Select inputs at the lower right: columns of inverter and pull-down, the steering drivers first
 SELECT_X, SELECT_PITCH = 37.5, 1.6
-X_GF, X_GE = (snap(SELECT_X + k * SELECT_PITCH + 0.585) for k in (0, 1))   # drain columns of the drivers
+X_GF, X_GE = (snap(SELECT_X + k * SELECT_PITCH + 1.5 * draw.DIFF_STRIP + SMALL["GN"][2]) for k in (0, 1))
 X_LINES = [44.9, 45.6, 46.3, 47.0]     # risers of line0 to line3 up to the stem
-CC_X = 21.0                             # left edge of CC's capm, clear of the outn trunk
 
 
 # Helpers
@@ -769,13 +766,14 @@ for net, bus in line_buses.items():
     label(bus, net)
 
 # taps: far buses on M_0's track slots, near buses over the near straps, crossed at the axis
+# The crossings nest: tap k's tkn rises at x = h and its tkp turns down onto the right far bus at x = g.
 stem_buses = {}
+g = snap(0.4 + 0.65 * (len(SWITCHES) - 1) + 0.45)
 for k, (name, mos) in enumerate(stem_left):
     tap_p, _, tap_n, _ = NETS[name]
     far = middle_y(0, SLOTS[0][tap_p])
     near = snap(stem_y + 0.45 + k * TRACK_PITCH)
     h = snap(0.4 + 0.65 * k)
-    g = snap(0.4 + 0.65 * (len(SWITCHES) - 1) + 0.45)
     stem_buses[tap_p] = box(cell, "met3", g, far - 0.2, EXIT_X + 0.25, far + 0.2)
     stem_buses[tap_n] = box(cell, "met3", -EXIT_X - 0.25, far - 0.2, h + 0.15, far + 0.2)
     near_p = box(cell, "met3", stem_diffusion.x0, near - 0.2, -h + 0.19, near + 0.2)
@@ -824,10 +822,10 @@ for net, x in STEM_LINES.items():
 
 # Cs capacitors: a column each side over the field, plates stacked down from the top, CSA (CSB) lowest
 
-TAB_X, MIM_X1 = 18.0, 43.3
+TAB_X, MIM_X1 = 18.0, 43.3                # the tabs under the vdd trunk, the plates short of the vcmfb trunk
 mim_x0 = snap(TAB_X + draw.CAP_TAB + draw.CAPM_VIA2_SPACE)
 mim_width = snap(MIM_X1 - mim_x0)
-plate_top = snap(pair_y(2) + 10.6)
+plate_top = snap(pair_y(2) + 10.6)        # the top Cs switch stays under cmo's track
 columns_p = ["CS6P", "CS5P", "CS4P", "CS3P", "CSA"]
 plates, capms = {}, {}
 for name in columns_p:
@@ -893,8 +891,9 @@ for name in SWITCHES:
     ck_p, _, ck_n, _ = NETS[switch]
     for sign, strap, net in ((1, mos.drain, ck_p), (-1, mos.source, ck_n)):
         y_hold = snap(strap.center[1] - 0.21)
-        hold_x = snap(mos.diffusion.x1 + draw.DIFF_SPACE) if sign > 0 else snap(mos.diffusion.x0 - draw.DIFF_SPACE - 0.73)
         hold_kind, hold_w, hold_l = SMALL["CH"]
+        hold_run = 2 * draw.DIFF_STRIP + hold_l
+        hold_x = snap(mos.diffusion.x1 + draw.DIFF_SPACE) if sign > 0 else snap(mos.diffusion.x0 - draw.DIFF_SPACE - hold_run)
         hold = draw.small_mos(cell, hold_kind, hold_x, y_hold, hold_w, hold_l)
         ck_pad, rsc_pad = (hold.source, hold.drain) if sign > 0 else (hold.drain, hold.source)
         cx = ck_pad.center[0]
@@ -935,9 +934,10 @@ rsc_y = middle_y(units[rsc_units[0]][0], 4)
 for sign in (1, -1):
     x0, x1 = sorted((sign * RSC_RAIL[0], sign * RSC_RAIL[1]))
     rail = box(cell, "met1", x0, rail_low, x1, rsc_y + 0.25)
-    via_stack(cell, "met1", "met2", sign * 2.55, rail_low + 0.2, 0.3, 0.4)
-    box(cell, "met2", sign * 2.55 - 0.19, rsc_tap.center[1], sign * 2.55 + 0.19, rail_low + 0.2)
-    via_stack(cell, "met1", "met2", sign * 2.55, rsc_tap.center[1], 0.3, draw.TAP_MET1)
+    x = snap((x0 + x1) / 2)
+    via_stack(cell, "met1", "met2", x, rail_low + 0.2, 0.3, 0.4)
+    box(cell, "met2", x - 0.19, rsc_tap.center[1], x + 0.19, rail_low + 0.2)
+    via_stack(cell, "met1", "met2", x, rsc_tap.center[1], 0.3, draw.TAP_MET1)
     box(cell, "met1", min(x0, sign * column_x(1)), rsc_y - 0.25, max(x1, sign * column_x(1)), rsc_y + 0.25)
 label(rail, "rsc")
 
@@ -984,7 +984,6 @@ for sign in (1, -1):
             box(cell, "psdm", x0 - draw.RES_MARKER_ENCLOSURE, y1, x1 + draw.RES_MARKER_ENCLOSURE, y1 + 1.0)
 
 # tracks along the pairs' middles, both sides on one slot
-field_tracks = {}
 for pair, slots in enumerate(SLOTS):
     for right_net, slot in slots.items():
         for net in (right_net, mirrored(right_net)):
@@ -995,7 +994,6 @@ for pair, slots in enumerate(SLOTS):
             exits = [math.copysign(EXIT_X, stem_buses[net].center[0])] if pair == 0 and net in stem_buses else []
             xs = inner + outer + exits
             track = box(cell, "met2", min(xs) - 0.4, y - TRACK / 2, max(xs) + 0.4, y + TRACK / 2)
-            field_tracks[net] = track
             label(track, net)
             for x in inner:
                 via_stack(cell, "met1", "met2", x, y, 0.6, TRACK)
@@ -1013,9 +1011,7 @@ label(cmo_track, "cmo")
 # the outputs land on their RL ends' top heads, clear of cmo
 out_y = snap(pair_y(2) + PAIR_PITCH - draw.RES_SPACE - draw.RES_LICON_END - 0.5)
 for x in (X_OUTP, -X_OUTP):
-    via_stack(cell, "met1", "met4", snap(x + math.copysign(0.05, x)), out_y, 0.6, 0.6)
-for net in ("rsp1", "rsn1"):
-    label(field_tracks[net], net)
+    via_stack(cell, "met1", "met4", x, out_y, 0.6, 0.6)
 
 # p-tap ring round everything below the PMOS well
 ring_top = snap(pair_y(FIELD_PAIRS - 1) + PAIR_PITCH - draw.RES_SPACE + 0.5)
