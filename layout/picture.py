@@ -46,7 +46,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", nargs="?", default=ROOT / "build/gds/postamp_cell.gds", type=Path)
     parser.add_argument("png", nargs="?", default=ROOT / "doc/layout.png", type=Path)
-    parser.add_argument("--width", default=800, type=int, help="pixels")
+    parser.add_argument("--width", default=700, type=int, help="pixels")
     args = parser.parse_args()
     args.png.parent.mkdir(parents=True, exist_ok=True)
     render(args.gds, args.png, args.width)

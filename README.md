@@ -69,12 +69,22 @@ to 9.03 dB. `signoff/pending` holds only the stretch row.
 
 ![unit cell](doc/layout.png)
 
-The unit cell is 102.4 µm by 122.5 µm (12,556 µm² by signoff's figure). `layout/postamp_cell.py`
-draws it with gdstk, and `layout/picture.py` made the picture from that GDS
-(`make picture`). From bottom to top: the mirror array and its source
-resistors, the followers and cascodes in isolated p-wells of one deep
-n-well, the RL/Rs array under the two Cs halves and the CMFB Miller
-capacitor, and the PMOS sources, loads and CMFB diodes under the vdd rail.
+The unit cell is 102.4 µm by 149.8 µm (15,351 µm² by signoff's figure, 22 % more
+than before the gain step). `layout/postamp_cell.py` draws it with gdstk, and
+`layout/picture.py` made the picture from that GDS (`make picture`). From bottom
+to top it holds the mirror array and its source resistors, with the select
+inputs at the lower right, and then the followers and cascodes in isolated
+p-wells of one deep n-well, where each cascode island also holds three steering
+fingers. The ladder switches sit at the centre in an isolated p-well on rsc,
+stacked on that deep n-well, each switch in two halves that mirror each other
+about the axis. The Rs ladder and RL fill a field of resistor strips round them,
+the Cs switches run up the axis above the ladder switches, and each side of the
+field carries a column of Cs capacitors. The PMOS sources, loads and CMFB diodes
+sit under the vdd rail, with the CMFB Miller capacitor over the loads' sources.
+
+Every size comes from the tables at the top of the script. The switches can grow
+to about 240 µm for XSW6 and the Cs sections to about 1.1 times their present
+area before the floorplan needs a change.
 
 ## Commands
 
