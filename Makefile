@@ -33,7 +33,7 @@ layout: deps build/extracted/postamp_cell.folded.spice
 build/gds/postamp_cell.gds: layout/postamp_cell.py layout/draw.py
 	$(PYTHON) layout/postamp_cell.py
 
-build/extracted/postamp_cell.spice: build/gds/postamp_cell.gds circuit/postamp_cell.spice circuit/postamp_cmfb.spice
+build/extracted/postamp_cell.spice: build/gds/postamp_cell.gds circuit/postamp_cell.spice circuit/postamp_cmfb.spice circuit/postamp_select.spice
 	$(SIGNOFF) extract signoff/postamp_cell.toml postamp_cell
 
 build/extracted/postamp_cell.folded.spice: build/extracted/postamp_cell.spice layout/fold.py
