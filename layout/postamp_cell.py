@@ -825,7 +825,11 @@ for net, x in STEM_LINES.items():
 TAB_X, MIM_X1 = 18.0, 43.3                # the tabs under the vdd trunk, the plates short of the vcmfb trunk
 mim_x0 = snap(TAB_X + draw.CAP_TAB + draw.CAPM_VIA2_SPACE)
 mim_width = snap(MIM_X1 - mim_x0)
-plate_top = snap(pair_y(2) + 10.6)        # the top Cs switch stays under cmo's track
+# The plates rise to 1.34 um under the vdd trunks' landing on the PMOS well's lower rail.
+cmo_y = snap(pair_y(2) + RES_PITCH_Y + RES_HEIGHT - draw.RES_HEAD + 0.45)
+ring_top = snap(pair_y(FIELD_PAIRS - 1) + PAIR_PITCH - draw.RES_SPACE + 0.5)
+n_ring_y = snap(ring_top + draw.TAP_WIDTH + 0.6 + draw.NWELL_ENCLOSURE)
+plate_top = snap(n_ring_y + draw.TAP_WIDTH / 2 - draw.PAD["met3"] / 2 - draw.CAPM_MET3_SPACE - 0.05)
 columns_p = ["CS6P", "CS5P", "CS4P", "CS3P", "CSA"]
 plates, capms = {}, {}
 for name in columns_p:
@@ -872,15 +876,17 @@ via3(-X_YN, cross_y["yp"])
 # ckn by the far strap to the left, each past its holding device
 
 SPINE_EXIT, RSC_RAIL, VSS_RAIL = 2.15, (2.4, 2.7), (2.47, 2.64)
-spine, line_tops = [], {}
+spine, line_tops, holds = [], {}, []
 for name in SWITCHES:
     switch = CS_SWITCHES[name]
     kind, finger_width, length, fingers = device(switch)
     plate = plates["CS" + switch[2] + "P"]
     width = draw.row_width(length, fingers)
-    y = snap((plate.y0 + plate.y1 - finger_width) / 2)
+    y = snap(min((plate.y0 + plate.y1 - finger_width) / 2, cmo_y - TRACK / 2 - 0.3 - finger_width))
     mos = draw.mos_row(cell, kind, snap(-width / 2), y, finger_width, length, fingers, gate_side="bottom",
                        well=False, half_columns=True)
+    if not (plate.y0 + 0.2 <= mos.drain.center[1] and mos.source.center[1] <= plate.y1 - 0.2):
+        raise ValueError(f"{switch} cannot reach the tabs of its capacitors")
     spine.append(mos)
     line = NETS[switch][1]
     x = SPINE_LINES[line]
@@ -895,6 +901,7 @@ for name in SWITCHES:
         hold_run = 2 * draw.DIFF_STRIP + hold_l
         hold_x = snap(mos.diffusion.x1 + draw.DIFF_SPACE) if sign > 0 else snap(mos.diffusion.x0 - draw.DIFF_SPACE - hold_run)
         hold = draw.small_mos(cell, hold_kind, hold_x, y_hold, hold_w, hold_l)
+        holds.append(hold)
         ck_pad, rsc_pad = (hold.source, hold.drain) if sign > 0 else (hold.drain, hold.source)
         cx = ck_pad.center[0]
         box(cell, "met1", cx - 0.145, strap.center[1] - 0.175, cx + 0.145, strap.center[1] + 0.175)
@@ -933,7 +940,7 @@ rsc_units = [name for name, (pair, _, _, _, inner) in units.items() if inner == 
 rsc_y = middle_y(units[rsc_units[0]][0], 4)
 for sign in (1, -1):
     x0, x1 = sorted((sign * RSC_RAIL[0], sign * RSC_RAIL[1]))
-    rail = box(cell, "met1", x0, rail_low, x1, rsc_y + 0.25)
+    rail = box(cell, "met1", x0, rail_low, x1, max(rsc_y + 0.25, max(hold.diffusion.y1 for hold in holds)))
     x = snap((x0 + x1) / 2)
     via_stack(cell, "met1", "met2", x, rail_low + 0.2, 0.3, 0.4)
     box(cell, "met2", x - 0.19, rsc_tap.center[1], x + 0.19, rail_low + 0.2)
@@ -1001,7 +1008,6 @@ for pair, slots in enumerate(SLOTS):
                 via_stack(cell, "met1", "met2", x, y, 0.32, TRACK)
 
 # cmo along the top heads, onto both RL halves' ends
-cmo_y = snap(pair_y(2) + RES_PITCH_Y + RES_HEIGHT - draw.RES_HEAD + 0.45)
 cmo_columns = [column_x(c) for name, (p, columns, _, outer, _) in units.items() if outer == "cmo" for c in columns]
 cmo_track = box(cell, "met2", min(cmo_columns) - 0.4, cmo_y - TRACK / 2, X_CMO + 0.4, cmo_y + TRACK / 2)
 for x in cmo_columns:
@@ -1014,7 +1020,6 @@ for x in (X_OUTP, -X_OUTP):
     via_stack(cell, "met1", "met4", x, out_y, 0.6, 0.6)
 
 # p-tap ring round everything below the PMOS well
-ring_top = snap(pair_y(FIELD_PAIRS - 1) + PAIR_PITCH - draw.RES_SPACE + 0.5)
 p_ring = draw.tap_ring(cell, "p", -HALF_WIDTH, 0.0, HALF_WIDTH, ring_top + draw.TAP_WIDTH)
 vss_rail = box(cell, "met2", -HALF_WIDTH, 0.0, HALF_WIDTH, draw.TAP_WIDTH)
 for x in range(math.ceil(-HALF_WIDTH) + 1, math.floor(cmfb_x) - 1, 5):
@@ -1022,7 +1027,8 @@ for x in range(math.ceil(-HALF_WIDTH) + 1, math.floor(cmfb_x) - 1, 5):
 
 # PMOS band
 
-n_ring_y = snap(max(p_ring.tap.y1 + 0.6, wells.dnwell.y1 + draw.NWELL_DNWELL_SPACE) + draw.NWELL_ENCLOSURE)
+if n_ring_y < snap(max(p_ring.tap.y1 + 0.6, wells.dnwell.y1 + draw.NWELL_DNWELL_SPACE) + draw.NWELL_ENCLOSURE):
+    raise ValueError("the PMOS well comes too close to the isolated wells")
 vdd_bottom = met1_rail((-HALF_WIDTH, HALF_WIDTH, n_ring_y, 1))
 
 # lower row with its gate bars on top, the reference and bias cascodes under their sources

@@ -83,7 +83,7 @@ field carries a column of Cs capacitors. The PMOS sources, loads and CMFB diodes
 sit under the vdd rail, with the CMFB Miller capacitor over the loads' sources.
 
 Every size comes from the tables at the top of the script. The switches can grow
-to about 240 µm for XSW6 and the Cs sections to about 1.1 times their present
+to about 240 µm for XSW6 and the Cs sections to about 1.2 times their present
 area before the floorplan needs a change.
 
 ## Commands
