@@ -98,20 +98,18 @@ XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13
 * Cs: a fixed part for 6 dB and a switched section for each ladder switch
 * Each section is two MIM capacitors with their bottom plates on the inner nodes, which sit at the
 * virtual ground when the section's switch is on and are held by an off device when it is not.
-XCSA yp yn sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 $ 9 fF; the string and the open sections give most of Rs*C at codes 2 to 0
-XCSB yn yp sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95 $ other half, turned so that each bottom plate loads one side
-XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=11.95 l=11.95 $ 146 fF in series with XCS6N; holds Rs*C at code 6
-XCS6N yn c6n sky130_fd_pr__cap_mim_m3_1 w=11.95 l=11.95 $ as XCS6P
-XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45 $ 112 fF in series with XCS5N; holds Rs*C at code 5
-XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=10.45 l=10.45 $ as XCS5P
-XCS4P yp c4p sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ 87 fF in series with XCS4N; holds Rs*C at code 4
-XCS4N yn c4n sky130_fd_pr__cap_mim_m3_1 w=9.15 l=9.15 $ as XCS4P
-XCS3P yp c3p sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 77 fF in series with XCS3N; holds Rs*C at code 3
-XCS3N yn c3n sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ as XCS3P
+XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=8.85 $ 1.5 x the schematic's Rs*C share, tuned on the extracted cell against the droop at code 6
+XCS6N yn c6n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=8.85 $ as XCS6P
+XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=4.74 $ 1.05 x the schematic's share, against the droop at code 5 within the peaking at code 0
+XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=4.74 $ as XCS5P
+XCS4P yp c4p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.46 $ holds Rs*C at code 4
+XCS4N yn c4n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.46 $ as XCS4P
+XCS3P yp c3p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.055 $ holds Rs*C at code 3
+XCS3N yn c3n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.055 $ as XCS3P
 XCW6 c6p line0 c6n vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 $ 82 ohm at ss_hot with the plates at rsc, pole of the section at 12 GHz
-XCW5 c5p line1 c5n vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 113 ohm, pole at 11 GHz, as XCW6
-XCW4 c4p line2 c4n vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 129 ohm, pole at 13 GHz, as XCW6
-XCW3 c3p line3 c3n vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16 $ 139 ohm, pole at 13 GHz, as XCW6
+XCW5 c5p line1 c5n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ half of XCW6's share: an open section's junction on Y lifts the peaking at codes 0 to 2
+XCW4 c4p line2 c4n vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=8.16 ps=16.32 $ as XCW5
+XCW3 c3p line3 c3n vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 nf=2 ad=0.9425 as=1.885 pd=7.66 ps=15.32 $ as XCW5
 XCH6P c6p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, held off: leakage only, about 1 fF
 XCH6N c6n vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P
 XCH5P c5p vss rsc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XCH6P

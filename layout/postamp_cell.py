@@ -52,9 +52,9 @@ TRANSISTORS = {
     "SW4": ("nfet_01v8_lvt", 7.5, 0.15, 10),
     "SW3": ("nfet_01v8_lvt", 7.5, 0.15, 8),
     "CW6": ("nfet_01v8", 4.4, 0.15, 5),        # odd fingers, centred on the axis
-    "CW5": ("nfet_01v8", 3.2, 0.15, 5),
-    "CW4": ("nfet_01v8", 2.8, 0.15, 5),
-    "CW3": ("nfet_01v8", 2.6, 0.15, 5),
+    "CW5": ("nfet_01v8", 1.6, 0.15, 5),
+    "CW4": ("nfet_01v8", 1.4, 0.15, 5),
+    "CW3": ("nfet_01v8", 1.3, 0.15, 5),
 }
 UNIT_FINGERS = 2                        # of a mirror unit
 
@@ -75,11 +75,10 @@ RCM = (0.35, 34.0, 3)                   # width, length, segments
 
 # MIM capacitors, w and l; the Cs sections are drawn at the width of their column, area kept
 CAPACITORS = {
-    "CSA": (1.95, 1.95), "CSB": (1.95, 1.95),
-    "CS6P": (11.95, 11.95), "CS6N": (11.95, 11.95),
-    "CS5P": (10.45, 10.45), "CS5N": (10.45, 10.45),
-    "CS4P": (9.15, 9.15), "CS4N": (9.15, 9.15),
-    "CS3P": (8.6, 8.6), "CS3N": (8.6, 8.6),
+    "CS6P": (24.2, 8.85), "CS6N": (24.2, 8.85),
+    "CS5P": (24.2, 4.74), "CS5N": (24.2, 4.74),
+    "CS4P": (24.2, 3.46), "CS4N": (24.2, 3.46),
+    "CS3P": (24.2, 3.055), "CS3N": (24.2, 3.055),
     "CC": (17.0, 17.0),
 }
 
@@ -820,7 +819,7 @@ for net, x in STEM_LINES.items():
     box(cell, "met4", min(x, SPINE_LINES[net]) - 0.17, turn - 0.17, max(x, SPINE_LINES[net]) + 0.17, turn + 0.17)
     spine_lines[net] = turn
 
-# Cs capacitors: a column each side over the field, plates stacked down from the top, CSA (CSB) lowest
+# Cs capacitors: a column each side over the field, plates stacked down from the top
 
 TAB_X, MIM_X1 = 18.0, 43.3                # the tabs under the vdd trunk, the plates short of the vcmfb trunk
 mim_x0 = snap(TAB_X + draw.CAP_TAB + draw.CAPM_VIA2_SPACE)
@@ -830,17 +829,17 @@ cmo_y = snap(pair_y(2) + RES_PITCH_Y + RES_HEIGHT - draw.RES_HEAD + 0.45)
 ring_top = snap(pair_y(FIELD_PAIRS - 1) + PAIR_PITCH - draw.RES_SPACE + 0.5)
 n_ring_y = snap(ring_top + draw.TAP_WIDTH + 0.6 + draw.NWELL_ENCLOSURE)
 plate_top = snap(n_ring_y + draw.TAP_WIDTH / 2 - draw.PAD["met3"] / 2 - draw.CAPM_MET3_SPACE - 0.05)
-columns_p = ["CS6P", "CS5P", "CS4P", "CS3P", "CSA"]
+columns_p = ["CS6P", "CS5P", "CS4P", "CS3P"]
 plates, capms = {}, {}
 for name in columns_p:
     w, l = CAPACITORS[name]
-    width, length = (w, l) if name == "CSA" else (mim_width, snap(w * l / mim_width))
+    width, length = mim_width, snap(w * l / mim_width)
     top = snap(plate_top - draw.CAPM_MET3_ENCLOSURE)
     capms[name] = Rect("capm", mim_x0, snap(top - length), snap(mim_x0 + width), top)
     plates[name] = capms[name].grown(draw.CAPM_MET3_ENCLOSURE, "met3")
     plate_top = snap(plates[name].y0 - draw.CAPM_MET3_SPACE)
 for name in columns_p:
-    for sign, other in ((1, name), (-1, {"CSA": "CSB"}.get(name, name[:-1] + "N"))):
+    for sign, other in ((1, name), (-1, name[:-1] + "N")):
         capm = capms[name] if sign > 0 else flip(capms[name])
         plate = plates[name] if sign > 0 else flip(plates[name])
         box(cell, "capm", *capm.edges)
@@ -850,11 +849,11 @@ for name in columns_p:
                        capm.x1 - draw.CAPM_VIA3_INSET, capm.y1 - draw.CAPM_VIA3_INSET, draw.VIA3, draw.VIA3_SPACE)
         tab = box(cell, "met3", *(Rect("met3", TAB_X, plate.y0, plate.x0 + 0.1, plate.y1) if sign > 0 else
                                   flip(Rect("met3", TAB_X, plate.y0, plates[name].x0 + 0.1, plate.y1))).edges)
-        if other not in ("CSA", "CSB"):
-            label(tab, f"c{other[2]}{'p' if sign > 0 else 'n'}")
+        label(tab, f"c{other[2]}{'p' if sign > 0 else 'n'}")
 
 # top plates joined down the column's inner edge to a met3 link onto Y, RSP1's line and the Y trunk
-y_link = snap(plates["CSA"].y0 - draw.CAPM_MET3_SPACE - 0.25)
+# The link sits low enough that its met1 landing in gap 1 clears the strip heads above it.
+y_link = snap(plates[columns_p[-1]].y0 - draw.CAPM_MET3_SPACE - 0.65)
 strip_x = snap(mim_x0 + draw.CAPM_MET4_INSET + 0.3)
 y_links = {}
 for sign, net in ((1, "yp"), (-1, "yn")):
@@ -864,13 +863,6 @@ for sign, net in ((1, "yp"), (-1, "yn")):
     via_stack(cell, "met1", "met3", sign * gap_x(1), y_link, 0.32, 0.4)
     via3(sign * -X_YN, y_link)
     y_links[net] = link
-
-# CSA's bottom plate over to yn, CSB's to yp, at two heights of their plates
-cross_y = {"yn": snap(plates["CSA"].y1 - 0.2), "yp": snap(plates["CSA"].y0 + 0.2)}
-box(cell, "met3", X_YN - 0.25, cross_y["yn"] - 0.2, TAB_X + 0.3, cross_y["yn"] + 0.2)
-box(cell, "met3", -TAB_X - 0.3, cross_y["yp"] - 0.2, -X_YN + 0.25, cross_y["yp"] + 0.2)
-via3(X_YN, cross_y["yn"])
-via3(-X_YN, cross_y["yp"])
 
 # Cs switches up the axis, each beside its capacitors; ckp leaves by the near strap to the right and
 # ckn by the far strap to the left, each past its holding device
@@ -1132,7 +1124,7 @@ for sign in (-1, 1):
         land(x_d, bus)
 
     # Y to the mirror, the follower, the string and the Cs columns
-    trunk(x_y, mirror_buses[0][y].y0, max(y_links[y].y1, cross_y[y] + 0.2) + 0.1)
+    trunk(x_y, mirror_buses[0][y].y0, y_links[y].y1 + 0.1)
     for bus in (mirror_buses[0][y], mirror_buses[1][y], well_buses[y]):
         land(x_y, bus)
 
