@@ -925,6 +925,120 @@ against 181.7 fF for the old 24-finger cascode at tt, and 197.9 to 198.1 fF
 against 195.0 fF at ss_hot. That is 2.3 to 3.1 fF more, within the 10 fF
 budget. Nothing else of the gain step loads the outputs.
 
+Cs retuned on the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawn cell, with the Cs sizes above, missed badly on its
+extraction: 457 MHz at ss_hot and 486 MHz at tt at code 6, with the gain
+drooping 0.88 dB by 300 MHz at tt, while codes 0 and 2 peaked 0.33 dB at tt
+and 0.71 dB at ss_hot (signoff sim ac at tt, ss_hot and ff_cold, codes 0, 2
+and 6, commit 611253b). Two things had been left out of the schematic. The
+drawn Y nodes carry about 19 fF more wiring than the old cell's and the
+outputs about 13 fF more, so code 6 needs more Rs·C than the schematic gave.
+And an open section is not free: its MIM's bottom plate and its switch's
+junction sit on the inner node, and Y sees them through the section's MIM.
+In the FVF every current that leaves Y is mirrored to the output, so that
+load acts like more Cs, and most of all at codes 2 to 0, where Rs is largest.
+Every section that grows for code 6 therefore lifts the peaking at code 0.
+
+We tuned on the extraction itself, scaling the section MIMs and the Cs
+switches in the folded netlist and the schematic alike (dev runs with signoff
+sim on a copy of the tree, commit 1f5be5e), and then drew the chosen sizes.
+Figures at 1.8 V and 27 °C unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Code 0, tt
+     - Code 6, tt
+     - Code 6, ss_hot
+   * - First drawing
+     - 0.33 dB
+     - 0.88 dB, 486 MHz
+     - 457 MHz
+   * - Sections 6 and 5 × 1.2, 4 × 1.1
+     - not run
+     - 0.35 dB, 546 MHz
+     - 508 MHz
+   * - Section 6 × 1.5
+     - 0.69 dB
+     - 0.18 dB, 564 MHz
+     - 521 MHz
+   * - and no fixed part, Cs switches at half width
+     - 0.28 dB
+     - 0.28 dB, 550 MHz
+     - 507 MHz
+   * - and 10 % more bias current
+     - 0.73 dB (switches at full width)
+     - 0.10 dB, 589 MHz
+     - 544 MHz
+   * - Chosen: section 6 × 1.5, 5 × 1.05, no fixed part, XCW5 to XCW3 at half width, 10 % more current
+     - 0.35 dB
+     - 0.23 dB, 572 MHz
+     - 530 MHz
+
+The half-width switches of sections 5 to 3 take their junctions off Y at the
+low codes, while XCW6 keeps its width, because its on-resistance in series
+with the largest section would cost code 6 its peaking. The fixed part (two
+1.95 µm squares) alone lifted code 0 by 0.3 dB, so it was taken out. The
+bias current went up by shortening Rb from 63 to 60 µm, for 55 µA sinks at
+tt. Over 3 V × 3 T at tt the chosen sizes give 0.445 dB at code 0, 0.442 dB at
+code 2, 0.358 dB at code 6 and 0.483 dB at code 5 (droop at 85 °C and
+1.71 V), so code 0's peaking and code 5's droop now share what is left of
+the 0.5 dB. Section 5 at 1.15 moved code 5 to 0.36 dB but code 0 to 0.497 dB.
+
+The capacitance across Rs, measured on the extracted network as in the
+table above (the devices and wiring of the ladder, the switches, the
+sections and their nets, every other net at AC ground, tt, 100 MHz), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - R (Ω)
+     - C (fF)
+     - Rs·C (ps)
+     - Against code 6
+   * - 6
+     - 499.3
+     - 587.2
+     - 293.2
+     - 1.000
+   * - 5
+     - 699.2
+     - 387.0
+     - 270.6
+     - 0.923
+   * - 4
+     - 998.4
+     - 290.7
+     - 290.2
+     - 0.990
+   * - 3
+     - 1395.0
+     - 228.8
+     - 319.1
+     - 1.089
+   * - 2, 1, 0
+     - 1965.6
+     - 178.4
+     - 350.7
+     - 1.196
+
+This C includes each net's wiring to ground, which the schematic table
+leaves to its fitted Y-node share. Codes 2 to 0 lie 20 % above code 6, twice
+the 10 % that the budget allows, because the open sections' bottom plates and
+the string's own wiring cannot be tuned away there. The flatness rows hold,
+with 0.06 dB to spare at codes 0 and 2.
+
+Cell 1's outputs carry 192.4 and 187.8 fF of extracted wiring and junction
+capacitance, against 179.2 and 175.6 fF on the cell before the gain step
+(sums of the extracted capacitors on each net), 13.2 and 12.2 fF more. With
+the 2.3 fF more of cascode drain, that is about 15 fF, over the 10 fF budget.
+Most of it is the steering fingers' drains, which now cross to the opposite
+output. The bandwidth rows hold with it.
+
 Results at the committed sizes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
