@@ -1036,8 +1036,8 @@ Cell 1's outputs carry 192.4 and 187.8 fF of extracted wiring and junction
 capacitance, against 179.2 and 175.6 fF on the cell before the gain step
 (sums of the extracted capacitors on each net), 13.2 and 12.2 fF more. With
 the 2.3 fF more of cascode drain, that is about 15 fF, over the 10 fF budget.
-Most of it is the steering fingers' drains, which now cross to the opposite
-output. The bandwidth rows hold with it.
+The extraction was not split by cause, so which wires add it is not known
+yet. The bandwidth rows hold with it.
 
 Results at the committed sizes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
