@@ -40,6 +40,9 @@ Pins
    * - en
      - input
      - 1.8 V CMOS level; high runs the amplifier, low takes every current to zero
+   * - sel_n0 to sel_n5
+     - input
+     - 1.8 V CMOS select lines of the gain code, active low; a weak pull-down on each, so an open pin reads low (18 dB)
    * - vdd
      - supply
      - 1.71 to 1.89 V
@@ -447,6 +450,57 @@ those transistors at the same corner. The typical value is the one at tt and
      - extracted
 
 .. end generated table
+
+Gain code
+---------
+
+Cell 1 takes the gain step, 3 × code dB for a code from 0 to 6, set by six
+select lines in a thermometer code: line k is high for codes up to 5 - k, so
+each step of the code changes one line. Codes 6 to 2 lengthen Rs from 5 to
+20 units and switch Cs sections with it. Codes 1 and 0 steer 3 of 21 and then
+6 of 24 cascode fingers of each mirror to the opposite output. Cell 2 always
+runs at full gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Nominal gain
+     - sel_n0 to sel_n5
+   * - 6
+     - 18 dB
+     - 000000
+   * - 5
+     - 15 dB
+     - 100000
+   * - 4
+     - 12 dB
+     - 110000
+   * - 3
+     - 9 dB
+     - 111000
+   * - 2
+     - 6 dB
+     - 111100
+   * - 1
+     - 3 dB
+     - 111110
+   * - 0
+     - 0 dB
+     - 111111
+
+The figures at each code come from the same CI run as the table above
+(``make datasheet``). Bandwidth and HD3 are the worst of the five corners,
+gain and noise are at tt. Flatness at codes 0, 2 and 6 is the worst of tt over
+3 V × 3 T, as its rows hold it; at the inner codes CI runs tt at 1.8 V and
+27 °C only, and the whole grid is recorded by ``make flatness-codes`` in
+``doc/flatness_codes.txt``. HD3 is run at codes 0, 2 and 6 only.
+
+.. include:: datasheet/gain_codes.rst
+
+Gain against frequency at every code, at tt.
+
+.. image:: datasheet/codes.png
 
 Curves
 ------
