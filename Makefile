@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/postamp.toml
-BENCHES := ac eye hd3 psrr power startup settling fvf_loop cmfb_loop servo_loop noise op bias model
+BENCHES := ac steps eye hd3 psrr power startup settling fvf_loop cmfb_loop servo_loop noise op bias model
 PACKAGES := numpy scipy gdstk matplotlib
 RUN ?= build/signoff/postamp
 
