@@ -499,7 +499,12 @@ for row, rail in zip(mirror_rows, (vss_bottom, top_tap.terminal)):
 # Source resistors in columns of four strips (s, rd, vss, rd, s from the bottom), Rd7 on both sides of Rd3
 
 RD_NETS = {"RD3": ("s3", "rd3"), "RD4": ("s4", "rd4"), "RD7": ("s7", "rd7"), "RD8": ("s8", "rd8")}
-rd_inner = snap(max(tap_x + draw.TAP_WIDTH + 1.0, -X_XP + 1.0))   # clear of the xp and xn buses
+# The source resistors' inner edge is held where the drawn mirror puts it, so that a mirror drawn
+# with other finger counts leaves every column to its right, and the cmi riser, in place.
+RD_INNER = 15.055
+if max(tap_x + draw.TAP_WIDTH + 1.0, -X_XP + 1.0) > RD_INNER:
+    raise ValueError("the mirror array's tap ring or the xp and xn buses reach the source resistors")
+rd_inner = RD_INNER
 rd_columns = []                         # (side, name, left edge, x of the s column, x of the rd column)
 for sign, big, small in ((-1, "RD7", "RD3"), (1, "RD8", "RD4")):
     count_big, count_small = RD_STRIPS[big] // 4, RD_STRIPS[small] // 4
