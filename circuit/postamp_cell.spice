@@ -100,8 +100,8 @@ XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13
 * virtual ground when the section's switch is on and are held by an off device when it is not.
 XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=8.85 $ 1.5 x the schematic's Rs*C share, tuned on the extracted cell against the droop at code 6
 XCS6N yn c6n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=8.85 $ as XCS6P
-XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=4.74 $ 1.05 x the schematic's share, against the droop at code 5 within the peaking at code 0
-XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=4.74 $ as XCS5P
+XCS5P yp c5p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=5.19 $ 1.15 x the schematic's share, against the droop at code 5 within the peaking at code 0
+XCS5N yn c5n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=5.19 $ as XCS5P
 XCS4P yp c4p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.46 $ holds Rs*C at code 4
 XCS4N yn c4n sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.46 $ as XCS4P
 XCS3P yp c3p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=3.055 $ holds Rs*C at code 3

@@ -76,7 +76,7 @@ RCM = (0.35, 34.0, 3)                   # width, length, segments
 # MIM capacitors, w and l; the Cs sections are drawn at the width of their column, area kept
 CAPACITORS = {
     "CS6P": (24.2, 8.85), "CS6N": (24.2, 8.85),
-    "CS5P": (24.2, 4.74), "CS5N": (24.2, 4.74),
+    "CS5P": (24.2, 5.19), "CS5N": (24.2, 5.19),
     "CS4P": (24.2, 3.46), "CS4N": (24.2, 3.46),
     "CS3P": (24.2, 3.055), "CS3N": (24.2, 3.055),
     "CC": (17.0, 17.0),
