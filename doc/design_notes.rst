@@ -973,7 +973,7 @@ Figures at 1.8 V and 27 °C unless named:
      - 0.73 dB (switches at full width)
      - 0.10 dB, 589 MHz
      - 544 MHz
-   * - Chosen: section 6 × 1.5, 5 × 1.05, no fixed part, XCW5 to XCW3 at half width, 10 % more current
+   * - First choice: section 6 × 1.5, 5 × 1.05, no fixed part, XCW5 to XCW3 at half width, 10 % more current
      - 0.35 dB
      - 0.23 dB, 572 MHz
      - 530 MHz
@@ -983,13 +983,20 @@ low codes, while XCW6 keeps its width, because its on-resistance in series
 with the largest section would cost code 6 its peaking. The fixed part (two
 1.95 µm squares) alone lifted code 0 by 0.3 dB, so it was taken out. The
 bias current went up by shortening Rb from 63 to 60 µm, for 55 µA sinks at
-tt. Over 3 V × 3 T at tt the chosen sizes give 0.445 dB at code 0, 0.442 dB at
-code 2, 0.358 dB at code 6 and 0.483 dB at code 5 (droop at 85 °C and
-1.71 V), so code 0's peaking and code 5's droop now share what is left of
-the 0.5 dB. Section 5 at 1.15 moved code 5 to 0.36 dB but code 0 to 0.497 dB.
+tt.
 
-The capacitance across Rs, measured on the extracted network as in the
-table above (the devices and wiring of the ladder, the switches, the
+The first choice was drawn, and a sign-off run of it (signoff run on
+commit e277cab, 22 min 55 s on 8 cores) met every
+built row, with 0.33 dB at codes 0 and 2 and 0.37 dB at code 6 over 3 V × 3 T,
+but ``make flatness-codes`` then gave 0.494 dB at code 5 (85 °C, 1.71 V),
+6 mdB inside the limit. Section 5 went to 1.15 of its schematic share, which
+in dev runs on the drawn cell (commit d03c48a) gave 0.381 dB at code 0, 0.376
+dB at code 2, 0.372 dB at code 5 and 0.264 dB at code 6 at the worst corners
+of the grid, and 537 MHz at ss_hot at code 6. ``make flatness-codes`` on that
+commit gives 0.386 dB at worst over the inner codes (doc/flatness_codes.txt).
+
+The capacitance across Rs, measured on the extraction of commit d03c48a as in
+the schematic table above (the devices and wiring of the ladder, the switches, the
 sections and their nets, every other net at AC ground, tt, 100 MHz), is:
 
 .. list-table::
@@ -1001,36 +1008,36 @@ sections and their nets, every other net at AC ground, tt, 100 MHz), is:
      - Rs·C (ps)
      - Against code 6
    * - 6
-     - 499.3
-     - 587.2
-     - 293.2
+     - 499.2
+     - 598.5
+     - 298.8
      - 1.000
    * - 5
-     - 699.2
-     - 387.0
-     - 270.6
-     - 0.923
+     - 699.1
+     - 398.3
+     - 278.5
+     - 0.932
    * - 4
-     - 998.4
-     - 290.7
-     - 290.2
-     - 0.990
+     - 998.5
+     - 290.3
+     - 289.8
+     - 0.970
    * - 3
      - 1395.0
-     - 228.8
-     - 319.1
-     - 1.089
+     - 228.6
+     - 318.9
+     - 1.067
    * - 2, 1, 0
      - 1965.6
-     - 178.4
-     - 350.7
-     - 1.196
+     - 178.3
+     - 350.5
+     - 1.173
 
 This C includes each net's wiring to ground, which the schematic table
-leaves to its fitted Y-node share. Codes 2 to 0 lie 20 % above code 6, twice
+leaves to its fitted Y-node share. Codes 2 to 0 lie 17 % above code 6, past
 the 10 % that the budget allows, because the open sections' bottom plates and
-the string's own wiring cannot be tuned away there. The flatness rows hold,
-with 0.06 dB to spare at codes 0 and 2.
+the string's own wiring cannot be tuned away there. The flatness rows hold
+all the same.
 
 Cell 1's outputs carry 192.4 and 187.8 fF of extracted wiring and junction
 capacitance, against 179.2 and 175.6 fF on the cell before the gain step
