@@ -10,8 +10,8 @@ from scipy.optimize import brentq
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gmid import Device  # noqa: E402
 
-IREF = 10e-6
-SINK = 50e-6
+IREF = 11e-6
+SINK = 55e-6
 K = 16
 VDS_M1 = 0.25
 VSD_M3 = 0.34
@@ -71,7 +71,7 @@ unit_gm = gm_id(nfet, IREF / W1, L1) * IREF
 length = (rb - HEAD / (RB_WIDTH + 0.156)) * RB_WIDTH / SHEET - 0.247
 print(f"Rb {rb / 1e3:.2f} kohm from the tables ({1 / unit_gm / 1e3:.2f} kohm as 1/gm), VRB {IREF * rb * 1e3:.0f} mV, "
       f"high_po w={RB_WIDTH} l={length:.1f}")
-print("  trimmed in simulation to l=63 (14.8 kohm) for 50 uA sinks at tt")
+print("  trimmed in simulation to l=60 (14.1 kohm) for 55 uA sinks at tt")
 
 print()
 show("XM1", nfet, W1, L1, IREF, note="unit")
