@@ -559,7 +559,7 @@ settling).
 Layout
 ------
 
-The unit cell is 102.4 µm by 122.5 µm (12,556 µm²). The picture was made by
+The unit cell is 102.4 µm by 149.8 µm (15,351 µm² by signoff's figure). The picture was made by
 ``make picture`` from the GDS that the layout script draws.
 
 .. image:: layout.png
