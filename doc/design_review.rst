@@ -395,7 +395,9 @@ logic, which is not built yet.
      - The CPU budget left out most new runs, so CI would take 29 to 42
        minutes.
      - medium
-     - The per-code gains come from one ac run per code inside the model
-       bench, the noise at every code from the noise bench's own run, and
-       the flatness at the inner codes is left to a make target.
-     - CI time in the closing records of the run
+     - The per-code gains come from one run through every code (steps
+       bench, one point at 50 MHz a code) and from one ac run a code inside
+       the model bench, the noise at every code from the noise bench's own
+       run, the flatness at the inner codes is left to ``make
+       flatness-codes``, and the hd3 and model transients take a 10 ps step.
+     - CI time and the slowest run, in the README's results
