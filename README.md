@@ -18,11 +18,15 @@ the X nodes keep their room at 1.71 V and 85 °C and the sources do not leak
 with en low. A self-biased constant-gm reference with a start-up path feeds
 both cells, so gain and bandwidth hold over temperature and supply. Because
 the path is DC-coupled, a slow offset servo senses the final outputs and trims
-cell 1's outputs, which takes the mirrors' offset out of the eye.
+cell 1's outputs, which takes the mirrors' offset out of the eye. Cell 1
+also sets a programmable gain of 0 to 18 dB in 3 dB steps from six select
+lines (see Gain code below), while cell 2 always runs at full gain.
 
 ```
+                  sel_n0..sel_n5
+                        |
  inp ---------> [ cell 1 ] --midp/midn--+--> [ cell 2 ] --+--> outp --> limiting stage
- inn ---------> [  9 dB  ] -------------+--> [  9 dB  ] --+--> outn
+ inn ---------> [ -9..9 dB] -------------+--> [  9 dB  ] --+--> outn
                      ^ ib1              ^         ^ ib2    |
                      |                  +-- [ offset servo ]<+
                      |                  |         ^ ib3
