@@ -26,7 +26,7 @@ lines (see Gain code below), while cell 2 always runs at full gain.
                   sel_n0..sel_n5
                         |
  inp ---------> [ cell 1 ] --midp/midn--+--> [ cell 2 ] --+--> outp --> limiting stage
- inn ---------> [ -9..9 dB] -------------+--> [  9 dB  ] --+--> outn
+ inn ---------> [-9..9 dB] -------------+--> [  9 dB  ] --+--> outn
                      ^ ib1              ^         ^ ib2    |
                      |                  +-- [ offset servo ]<+
                      |                  |         ^ ib3
