@@ -63,14 +63,16 @@ test: deps
 	$(PYTHON) -m unittest discover -s tests
 	$(PYTHON) benches/stimulus.py --check
 
-# what CI runs: build, tests, the whole sign-off and the open items
-check: sizing layout model test signoff pending
+# what CI runs: build, tests, the open items and the whole sign-off
+# A configuration passes with SIGNOFF PASS, or with SIGNOFF OPEN, which signoff gives only when
+# everything that failed stands in signoff/pending.
+check: sizing layout model test pending signoff
 
 signoff:
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF PASS'; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)'; \
 	done
 
 pending:

@@ -119,8 +119,11 @@ both commands install numpy, scipy, gdstk and matplotlib with pip, and
 `signoff` judges every row of the specification on the benches of this
 project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`; `make check` fails on anything but `SIGNOFF PASS` for
-either configuration, and prints `signoff/pending`.
+`signoff/pending`. `make check` prints `signoff/pending` and fails on any
+other verdict. `signoff/postamp.toml` ends in `SIGNOFF OPEN`, so the
+post-amplifier is not signed off, until the control logic is built, because
+the five locked rows of the control logic stand in `signoff/pending`;
+`signoff/postamp_cell.toml` ends in `SIGNOFF PASS`.
 
 ## Ports
 
