@@ -379,7 +379,8 @@ def contributor_table(run):
     servo = cell_roles(devices.read_netlist(ROOT / "circuit" / "postamp_servo.spice"), netlist, "postamp_servo", SERVO_ROLES)
     blocks = [Block("xdut.xcell1", "cell 1", cell), Block("xdut.xcell2", "cell 2", cell),
               Block("xdut.xservo", "offset servo", servo), Block("xdut.xbias", "bias reference"),
-              Block("xload", "limiting-stage input"), Block("xfe", "front end, noiseless")]
+              Block("xload", "limiting-stage input"), Block("xfe", "front end, noiseless"),
+              Block("xsel", "select-line drivers")]
     groups = grouped(found.input_referred(), lambda path: label_for(path, blocks))
     total = np.sqrt(sum(density ** 2 for _, density in groups))
 
