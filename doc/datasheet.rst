@@ -95,9 +95,10 @@ resistance and capacitance, ff_cold (1.89 V, -40 °C) and ff_hot (1.89 V,
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one CI run, that of commit 60ede3b on
-2026-12-20 (``.ci/run`` on a clean clone, 23 min 16 s on 8 cores), in which
-both configurations ended in SIGNOFF PASS. The table was written by
+Every figure below comes from one CI run, that of commit RUNCOMMIT on
+2026-12-20 (``.ci/run`` on a clean clone, RUNTIME on 8 cores), in which
+the cell's configuration ended in SIGNOFF PASS and the amplifier's in SIGNOFF
+OPEN, with only the control logic's rows, not built yet, open. The table was written by
 ``make datasheet`` from that run's ``values.csv``.
 
 The source column says which netlist a figure comes from. "extracted" means
@@ -549,12 +550,13 @@ ramp from 0 V and after an en cycle, at the five corners.
 .. image:: datasheet/settling.png
 
 The settling row reads the output offset 60 µs after the ramp and 60 µs
-after en returns. In the CI run it was at most 1.69 mV over 20 samples at
-each corner (ss_hot, sample 11), against 5 mV. The slowest sample settles to
-within 1 mV of its final offset in 54.8 µs after the ramp (ss_hot) and
-21.9 µs after en (ss_cold). These times come from reruns of the sign-off's
-settling decks with 200 µs holds, not from the CI run (design notes, Servo
-settling).
+after en returns. In the CI run it was at most 1.39 mV over 20 samples at
+each corner (ss_hot, sample 20), against 5 mV. On the design before the gain
+step and the bias redesign, the slowest sample settled to within 1 mV of its
+final offset in 54.8 µs after the ramp (ss_hot) and 21.9 µs after en
+(ss_cold), in reruns of the sign-off's settling decks with 200 µs holds
+(design notes, Servo settling). Those reruns were not repeated on this
+design.
 
 Layout
 ------
@@ -591,5 +593,6 @@ HD3, are rows of the electrical characteristics. Records too long for CI
 (HD3 from 50 to 600 mVppd at every corner, and an eye over one whole PRBS15
 period) are made on this model by ``make model-records`` and kept, with the
 commit that made them, in the "Model records" document beside this one. Over
-one PRBS15 period the model's eye opens 219.5 mV (ss_hot) to 233.2 mV
-(ff_cold).
+one PRBS15 period the model's eye opened 219.5 mV (ss_hot) to 233.2 mV
+(ff_cold). Those records were made on the model of the design before the
+gain step and have not been remade since.

@@ -401,3 +401,49 @@ logic, which is not built yet.
        run, the flatness at the inner codes is left to ``make
        flatness-codes``, and the hd3 and model transients take a 10 ps step.
      - CI time and the slowest run, in the README's results
+
+Cases of the gain step's work
+-----------------------------
+
+These came from one-off runs on the cell before the gain step and from the
+extraction of the drawn gain step, outside the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - At ss_hot 3 of 20 mismatch samples fell under 500 MHz (484.7 MHz
+       worst), because the constant-gm reference held only 86 to 107 mV
+       across its resistor and its pair's threshold mismatch moved every
+       current.
+     - high
+     - Reference at K = 16 with a long pair and PMOS mirror, 148 mV across
+       Rb at tt, larger sinks, and 10 % more current for the gain step.
+     - ``bandwidth_mismatch``, ``bandwidth_mismatch_code0``
+   * - G2
+     - ``sink_match`` ran without mismatch, so its two identical sinks could
+       not disagree.
+     - medium
+     - The row takes 20 samples at every corner.
+     - ``sink_match``
+   * - G3
+     - The first drawn gain step lost its bandwidth and flatness on the
+       extraction: 457 MHz at ss_hot and 0.88 dB of droop at tt at code 6.
+     - high
+     - Cs retuned on the extraction (design notes, Gain step), with the open
+       sections' load on Y kept small at the low codes.
+     - ``bandwidth``, ``bandwidth_codes``, ``flatness``, ``flatness_codes``
+   * - G4
+     - Each of cell 1's outputs carries about 15 fF more than before the gain
+       step, against the plan's 10 fF, and Rs·C at codes 2 to 0 is 1.17 times
+       code 6's, against 1.10.
+     - low
+     - None yet: the bandwidth and flatness rows hold with them; both stand
+       in ``signoff/pending`` as budgets missed.
+     - the extracted capacitance tables in the design notes

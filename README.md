@@ -35,39 +35,62 @@ lines (see Gain code below), while cell 2 always runs at full gain.
 
 ## Results
 
-The figures are those of the CI run of commit 60ede3b on 2026-12-20
-(`.ci/run` on a clean clone, 23 min 16 s on 8 cores). Both positions of the
+The figures are those of the CI run of commit RUNCOMMIT on 2026-12-20
+(`.ci/run` on a clean clone, RUNTIME on 8 cores). Both positions of the
 unit cell are the drawn cell's extraction (signoff's extraction with its
 fingers folded back into devices), and the bias block and the offset servo
 are schematic. signoff prints every row as "met on the schematic", because two
-of the three blocks are not drawn. Both `signoff/postamp.toml` and
-`signoff/postamp_cell.toml` ended in SIGNOFF PASS, with every planted fault
-caught. The datasheet (`doc/datasheet.rst`) has every row of the sign-off with
-its minimum, typical and maximum, and the curves.
+of the three blocks are not drawn. `signoff/postamp_cell.toml` ended in
+SIGNOFF PASS and `signoff/postamp.toml` in SIGNOFF OPEN: every built row was
+met and every planted fault caught, and the five locked rows of the control
+logic, which is not built yet, stand in `signoff/pending`. The datasheet
+(`doc/datasheet.rst`) has every row of the sign-off with its minimum, typical
+and maximum, the figures at each gain code, and the curves.
 
 | Row of the specification | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| differential gain at 50 MHz | 16.5 to 19.5 | 17.72 (up to 18.11) | dB | ff_hot | extracted cell |
-| -3 dB bandwidth | at least 500 | 541.1 | MHz | ss_hot | extracted cell |
-| flatness from 1 to 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.212 | dB | tt, -40 °C, 1.89 V | extracted cell |
-| HD3 at 300 mVppd and 100 MHz | at most -40 | -53.63 | dBc | ss_cold | extracted cell |
-| supply rejection at 10 MHz, 20 mismatch samples at each corner | at least 35 | 44.95 | dB | ff_hot sample 4 | extracted cell |
-| supply power, tt over 3 supplies and 3 temperatures | at most 18 | 14.00 | mW | tt, 85 °C, 1.89 V | extracted cell |
-| model gain less transistor gain at 100 MHz | -0.5 to 0.5 | -0.046 | dB | ss_hot | model against extracted cell |
-| eye of a 30 mVppd 1 Gb/s PRBS7 (main function, tt) | at least 150 | 236.0 | mV | tt | extracted cell |
-| gain on the settled PRBS7 bits | 16.5 to 19.5 | 17.52 | dB | ss_hot | extracted cell |
-| FVF loop phase margin | at least 45 | 68.6 | deg | ss_cold | extracted cell |
-| CMFB loop phase margin | at least 45 | 76.9 | deg | ff_hot | extracted cell |
-| gain after start-up and after an en cycle | 16.5 to 19.5 | 17.51 | dB | ff_hot | extracted cell |
-| input-referred noise at 10 MHz (stretch) | at most 6 | 9.37 | nV/√Hz | tt | extracted cell, missed, gates nothing |
+| differential gain at 50 MHz | 16.5 to 19.5 | 17.36 (up to 17.89) | dB | ss_hot | extracted cell |
+| -3 dB bandwidth | at least 500 | 536.7 | MHz | ss_hot | extracted cell |
+| flatness from 1 to 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.264 | dB | tt, 85 °C, 1.71 V | extracted cell |
+| HD3 at 300 mVppd and 100 MHz | at most -40 | -54.86 | dBc | ss_cold | extracted cell |
+| supply rejection at 10 MHz, 20 mismatch samples at each corner | at least 35 | 43.35 | dB | ss_cold sample 15 | extracted cell |
+| supply power, tt over 3 supplies and 3 temperatures | at most 18 | 15.21 | mW | tt, 85 °C, 1.89 V | extracted cell |
+| model gain less transistor gain at 100 MHz | -0.5 to 0.5 | -0.051 | dB | ss_hot | model against extracted cell |
+| eye of a 30 mVppd 1 Gb/s PRBS7 (main function, tt) | at least 150 | 227.8 | mV | tt | extracted cell |
+| gain on the settled PRBS7 bits | 16.5 to 19.5 | 17.14 | dB | ss_hot | extracted cell |
+| FVF loop phase margin | at least 45 | 69.2 | deg | ss_cold | extracted cell |
+| CMFB loop phase margin | at least 45 | 72.8 | deg | ff_hot | extracted cell |
+| gain after start-up and after an en cycle | 16.5 to 19.5 | 17.08 | dB | ff_hot | extracted cell |
+| input-referred noise at 10 MHz (stretch) | at most 6 | 9.58 | nV/√Hz | tt | extracted cell, missed, gates nothing |
+| control logic: testbench, reset test, routing, setup and hold slack | locked rows | not built | | | open in `signoff/pending` |
 
-The project's own rows all met as well, among them the model's own gain
-(17.72 to 18.11 dB) and HD3 (-53.98 dBc at worst), the servo's settling
-(1.69 mV at worst, 60 µs after a supply ramp or an en cycle, 20 samples at
-each corner), the offset (0.92 mV), the servo's phase margin (76.2°) and
-corner (32.8 kHz), and the headroom rows. The drawn cell had zero DRC errors
-in KLayout's and Magic's decks and an LVS match, and the cell row read 8.84
-to 9.03 dB. `signoff/pending` holds only the stretch row.
+The gain step's own rows, all at code 6 unless named, on the extracted cell:
+
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| gain less 3 × code, codes 0 to 6, five corners | ±1.5 dB | -0.64 dB | ss_hot |
+| the same at 1.71 and 1.89 V, -40 and 85 °C | ±1.5 dB | -1.20 dB | ff_cold, 85 °C, 1.71 V |
+| each 3 dB step, five corners | 2.5 to 3.5 dB | 2.71 dB (up to 3.27) | ff_hot |
+| bandwidth at codes 0 to 5, five corners | at least 500 MHz | 539.8 MHz | ss_hot, code 5 |
+| bandwidth, 20 mismatch samples at ss_hot | at least 500 MHz | 527.5 MHz (code 6), 602.4 MHz (code 0) | samples 14 and 16 |
+| flatness at codes 0 and 2, tt over 3 V × 3 T | at most 0.5 dB | 0.381 dB | code 0, -40 °C, 1.89 V |
+| HD3 at 300 mVppd, codes 0 and 2, five corners | at most -40 dBc | -53.09 dBc, headroom 100.8 mV | ff_hot, code 0 |
+| supply rejection at code 0, 20 samples at tt | at least 35 dB | 50.97 dB (70.68 dB without mismatch) | sample 15 |
+| offset at code 0, 20 samples at tt | at most 5 mV | 1.12 mV | sample 7 |
+| FVF phase margin at codes 0 and 2 | at least 45° | 69.2° | ss_cold, code 2 |
+| gain with every select pin undriven, tt | 16.5 to 19.5 dB | 17.68 dB | |
+| model less transistors at 100 MHz, codes 0 to 5 | ±0.5 dB | -0.045 dB | ss_hot, code 2 |
+
+The other own rows held too, among them the bandwidth under mismatch at
+code 6 that the constant-gm reference's redesign (K = 16, a long pair and
+larger sinks) was made for, the sinks' match over 20 samples at every corner
+(0.70 % at worst), the model's own gain at every code, the headroom rows, the
+servo's margin (76.3°), corner (32.5 kHz) and settling (1.39 mV at worst), and
+the offset (1.11 mV at code 6). The drawn cell had zero DRC errors in KLayout's
+and Magic's decks and an LVS match, and the cell row read CELLROW dB. The
+flatness at the inner codes, which CI leaves out, is 0.386 dB at worst over
+tt, 3 V × 3 T (`make flatness-codes` on commit d03c48a, `doc/flatness_codes.txt`).
+The slowest run was SLOWEST.
 
 ## Layout
 
