@@ -95,8 +95,8 @@ resistance and capacitance, ff_cold (1.89 V, -40 °C) and ff_hot (1.89 V,
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one CI run, that of commit RUNCOMMIT on
-2026-12-20 (``.ci/run`` on a clean clone, RUNTIME on 8 cores), in which
+Every figure below comes from one CI run, that of commit 394ea9e on
+2026-12-20 (``.ci/run`` on a clean clone, 24 min 18 s on 8 cores), in which
 the cell's configuration ended in SIGNOFF PASS and the amplifier's in SIGNOFF
 OPEN, with only the control logic's rows, not built yet, open. The table was written by
 ``make datasheet`` from that run's ``values.csv``.
@@ -123,332 +123,588 @@ those transistors at the same corner. The typical value is the one at tt and
      - Source
    * - gain
      - differential gain at 50 MHz, input pins to output pins, extracted cell
-     - 17.72
-     - 17.96
-     - 18.11
+     - 17.36
+     - 17.68
+     - 17.89
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - bandwidth
      - -3 dB bandwidth, extracted cell
-     - 541.1
-     - 602.2
-     - 665.8
+     - 536.7
+     - 582.3
+     - 634.7
      - MHz
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - flatness
      - largest deviation of the gain from its 50 MHz value between 1 and 300 MHz, extracted cell
-     - 0.06685
-     - 0.1184
-     - 0.2121
+     - 0.06929
+     - 0.1351
+     - 0.264
      - dB
      - tt, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - hd3
      - third harmonic at 300 mVppd differential output and 100 MHz
-     - -62.33
-     - -59.41
-     - -53.63
+     - -63.06
+     - -60.61
+     - -54.86
      - dBc
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - psrr
      - supply to differential output rejection at 10 MHz, output-referred, every sample of fixed-seed mismatch
-     - 44.95
-     - 57.88
-     - 72.97
+     - 43.35
+     - 60.47
+     - 82.24
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, 20 mismatch samples at each
      - extracted
    * - power
      - supply power, taken from a settled transient
-     - 8.984
-     - 11.72
-     - 14
+     - 9.538
+     - 12.51
+     - 15.21
      - mW
      - tt, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - model
      - gain of the Verilog-A model less that of the extracted transistors, at 100 MHz
-     - -0.0464
-     - -0.0208
-     - -0.0037
+     - -0.0508
+     - -0.0211
+     - -0.0027
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - eye
      - vertical eye opening for a 30 mVppd, 1 Gb/s PRBS7 from the 100 ohm source
-     - 236
-     - 236
-     - 236
+     - 227.8
+     - 227.8
+     - 227.8
      - mV
      - tt, 1.8 V, 27 °C
      - extracted
    * - pattern_gain
      - transient gain on the settled bits of the 1 Gb/s PRBS7
-     - 17.52
-     - 17.95
-     - 18.12
+     - 17.14
+     - 17.65
+     - 17.91
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - fvf_pm
      - phase margin of the flipped-voltage-follower loops, differential and common mode, both cells
-     - 68.62
-     - 70.79
-     - 73.06
+     - 69.23
+     - 71.43
+     - 73.73
      - deg
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - cmfb_pm
      - phase margin of the common-mode feedback loops of both cells
-     - 76.86
-     - 94.25
-     - 95.61
+     - 72.76
+     - 85.52
+     - 91.19
      - deg
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - startup
      - gain after a supply ramp from 0 V with every node at 0 V, and again after en is cycled
-     - 17.51
-     - 17.96
-     - 18.19
+     - 17.08
+     - 17.69
+     - 17.88
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - noise
      - input-referred noise of the amplifier alone at 10 MHz, from .noise (stretch)
-     - 9.374
-     - 9.374
-     - 9.374
+     - 9.584
+     - 9.584
+     - 9.584
      - nV/rtHz
      - tt, 1.8 V, 27 °C
      - extracted
+   * - logic_bench
+     - failed checks of the control logic's self-checking testbench
+     -
+     -
+     -
+     - count
+     - no figure in this run
+     -
+   * - logic_reset
+     - outputs of the control logic left unknown (X or Z) after reset
+     -
+     -
+     -
+     - count
+     - no figure in this run
+     -
+   * - flow_routing
+     - detailed-routing and antenna violations of the control logic routed by the kit's stock OpenROAD flow
+     -
+     -
+     -
+     - count
+     - no figure in this run
+     -
+   * - flow_setup
+     - worst setup slack of the routed control logic over the slow and fast Liberty corners, with a 5 % derate
+     -
+     -
+     -
+     - ns
+     - no figure in this run
+     -
+   * - flow_hold
+     - worst hold slack of the routed control logic over the slow and fast Liberty corners, with a 5 % derate
+     -
+     -
+     -
+     - ns
+     - no figure in this run
+     -
    * - model_gain
      - differential gain of the fitted model at 50 MHz in the lane's source and load
-     - 17.72
-     - 17.96
-     - 18.11
+     - 17.35
+     - 17.68
+     - 17.89
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_hd3
      - third harmonic of the fitted model at 300 mVppd differential output and 100 MHz
-     - -62.61
-     - -59.76
-     - -53.98
+     - -63.31
+     - -61.02
+     - -55.26
      - dBc
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
+   * - gain_step
+     - the step between neighbouring gain codes that lies furthest from 3 dB, codes 0 to 6
+     - 2.712
+     - 3.262
+     - 3.269
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - extracted
+   * - code_gain
+     - gain at 50 MHz less 3 x code dB, at the code where it is largest, codes 0 to 6
+     - -0.6449
+     - 0.3682
+     - 0.5039
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - extracted
+   * - code_gain_range
+     - gain at 50 MHz less 3 x code dB at both ends of the supply and temperature range, at every corner, codes 0 to 6
+     - -1.198
+     -
+     - 0.5651
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - extracted
+   * - undriven_gain
+     - differential gain at 50 MHz with every select pin of cell 1 open, left to the cell's own pull-downs
+     - 17.68
+     -
+     - 17.68
+     - dB
+     - tt, 1.8 V, 27 °C, undriven 1
+     - extracted
    * - dc_headroom
      - least VDS - VDSAT of the signal-path devices of both cells at the operating point
-     - 226.9
-     - 272.1
-     - 294.3
+     - 187.6
+     - 244.5
+     - 274.3
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - follower_headroom
      - least VDS - VDSAT of cell 2's M1 to M4 at the operating point
-     - 226.9
-     - 272.1
-     - 294.3
+     - 198.5
+     - 252.8
+     - 280.6
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - cmfb_headroom
      - least VDS - VDSAT of the CMFB pair and tail in both cells
-     - 179
-     - 241.2
-     - 287.1
+     - 160.1
+     - 229.6
+     - 278.5
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - mirror_vds
      - largest VDS7 - VDS3 (and VDS8 - VDS4) in both cells
-     - 3.82
-     - 4.44
-     - 4.8
+     - 6.26
+     - 8.23
+     - 10.81
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - common_mode
      - largest output common mode less input common mode of a cell
-     - 2.24
-     - 4.76
-     - 8.95
+     - 2.8
+     - 4.95
+     - 9.01
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - sink_headroom
      - least VDS - VDSAT of the cascodes of the two cell sinks, whose pins sit a regular-VT diode below vdd
-     - 233.6
-     - 324.9
-     - 419.9
+     - 222.2
+     - 317.6
+     - 409.9
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - psrr_nominal
      - supply to differential output rejection at 10 MHz without mismatch, so that a systematic path shows apart from offset
-     - 66.19
-     - 87.24
-     - 87.24
+     - 64.48
+     - 74.17
+     - 76.81
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
+   * - bandwidth_mismatch
+     - -3 dB bandwidth, extracted cell, every sample of fixed-seed mismatch
+     - 527.5
+     -
+     - 544.1
+     - MHz
+     - ss_hot, 1.71 V, 85 °C, 20 mismatch samples
+     - extracted
    * - gain_range
      - differential gain at 50 MHz at both ends of the supply and temperature range, at every corner
-     - 17.26
+     - 16.8
      -
-     - 18.22
+     - 18.03
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - dc_headroom_low_supply
      - least VDS - VDSAT of the signal-path devices of both cells at the operating point, at 1.71 V
-     - 225.9
+     - 185.9
      -
-     - 290.9
+     - 268.6
      - mV
      - ff_cold, ff_hot, 1.71 V, -40 to 85 °C
      - extracted
    * - signal_headroom_low_supply
      - least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd, at 1.71 V
-     - 164.2
+     - 138.3
      -
-     - 237
+     - 220.8
      - mV
      - ff_cold, ff_hot, 1.71 V, -40 to 85 °C
      - extracted
    * - signal_headroom
      - least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd
-     - 171.1
-     - 217.3
-     - 240.6
+     - 141.9
+     - 197.4
+     - 226.4
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - hd3_swing
      - output swing of the hd3 bench, which the HD3 row is taken at
      - 299.5
-     - 299.7
      - 299.8
+     - 299.9
      - mVppd
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - iref_settled
      - reference current after each start-up event against its value at the end of the run
-     - 0
-     - 0.01578
-     - 0.1076
+     - 0.0001943
+     - 0.1244
+     - 1.599
      - %
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - injector_off
      - start-up path current once running, as a share of the reference current
-     - 1.373e-09
-     - 6.216e-07
-     - 1.823e-05
+     - 3.227e-09
+     - 1.308e-06
+     - 3.84e-05
      - %
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - enable_off
      - supply current with en low
-     - 0.01338
-     - 0.01819
-     - 0.03014
+     - 0.01889
+     - 0.0255
+     - 0.04212
      - uA
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - sink_match
-     - the two cell sinks against each other
-     - -4.897e-12
-     - -2.845e-12
-     - 7.211e-12
+     - magnitude of the difference between the two cell sinks, every sample of fixed-seed mismatch
+     - 8.539e-05
+     - 0.1531
+     - 0.7032
      - %
-     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, 20 mismatch samples at each
      - schematic
    * - sink_line
      - sink current change from 1.71 to 1.89 V
-     - 0.2925
-     - 0.3871
-     - 0.6687
+     - 0.08005
+     - 0.1095
+     - 0.1542
      - %
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - schematic
    * - sink_compliance
      - sink current change over 0.5 to 1.4 V on its pin
-     - 0.2218
-     - 0.2496
-     - 0.3665
+     - 0.1557
+     - 0.1637
+     - 0.2579
      - %
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - schematic
    * - servo_pm
      - phase margin of the offset servo loop, broken at the gates of its sense pair
-     - 76.18
-     - 81.01
-     - 84.26
+     - 76.27
+     - 80.75
+     - 83.78
      - deg
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - servo_corner
      - low-frequency -3 dB corner of the gain that the offset servo sets
-     - 11.27
-     - 19.45
-     - 32.76
+     - 12.22
+     - 19.99
+     - 32.55
      - kHz
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - servo_tail
      - VDS - VDSAT of the servo's tail sink at the operating point
-     - 161
-     - 360
-     - 504.6
+     - 148.1
+     - 334.4
+     - 457.5
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - servo_range
      - how far the servo's trim pair is switched, (I1 - I2) / (I1 + I2), every sample of fixed-seed mismatch
-     - 0.003
-     - 0.088
-     - 0.346
+     - 0.014
+     - 0.0575
+     - 0.551
      -
      - tt, ss_cold, 1.71 to 1.8 V, -40 to 27 °C, 20 mismatch samples at each
      - extracted
    * - settling
      - differential output offset 60 us after a 1 us supply ramp from 0 V and 60 us after en returns from 40 us low, every sample of fixed-seed mismatch
-     - 0.001635
-     - 0.5534
-     - 1.691
+     - 0.003649
+     - 0.6807
+     - 1.394
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, 20 mismatch samples at each
      - extracted
    * - offset
      - differential output offset, every sample of fixed-seed mismatch
-     - 0
-     - 0.55
-     - 0.92
+     - 0.04
+     - 0.68
+     - 1.11
      - mV
      - tt, 1.8 V, 27 °C, 20 mismatch samples
      - extracted
    * - eye_about_zero
      - vertical eye opening about 0 V, every sample of fixed-seed mismatch
-     - 227.3
-     - 234.6
-     - 238.2
+     - 224.3
+     - 226.4
+     - 228.2
      - mV
      - tt, 1.8 V, 27 °C, 20 mismatch samples
      - extracted
    * - hd3_mismatch
      - third harmonic at 300 mVppd and 100 MHz, every sample of fixed-seed mismatch
-     - -63.7
-     - -59.36
-     - -54.85
+     - -61.34
+     - -60.48
+     - -59.97
      - dBc
      - tt, 1.8 V, 27 °C, 20 mismatch samples
      - extracted
+   * - bandwidth_codes
+     - -3 dB bandwidth at gain codes 0 to 5, extracted cell
+     - 539.8
+     -
+     - 779.6
+     - MHz
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 1, 2, 3, 4, 5
+     - extracted
+   * - bandwidth_mismatch_code0
+     - -3 dB bandwidth at gain code 0, every sample of fixed-seed mismatch
+     - 602.4
+     -
+     - 615.6
+     - MHz
+     - ss_hot, 1.71 V, 85 °C, code 0, 20 mismatch samples
+     - extracted
+   * - flatness_codes
+     - largest deviation of the gain from its 50 MHz value between 1 and 300 MHz at gain codes 0 and 2, extracted cell
+     - 0.1826
+     -
+     - 0.3813
+     - dB
+     - tt, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
+     - extracted
+   * - hd3_codes
+     - third harmonic at 300 mVppd differential output and 100 MHz at gain codes 0 and 2, where the input swing is largest
+     - -60.87
+     -
+     - -53.09
+     - dBc
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
+     - extracted
+   * - signal_headroom_codes
+     - least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd output, at gain codes 0 and 2
+     - 100.8
+     -
+     - 226.4
+     - mV
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
+     - extracted
+   * - hd3_swing_codes
+     - output swing of the hd3 bench at gain codes 0 and 2
+     - 299.6
+     -
+     - 301.3
+     - mVppd
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
+     - extracted
+   * - psrr_code0
+     - supply to differential output rejection at 10 MHz at gain code 0, every sample of fixed-seed mismatch
+     - 50.97
+     -
+     - 82.25
+     - dB
+     - tt, 1.8 V, 27 °C, code 0, 20 mismatch samples
+     - extracted
+   * - psrr_nominal_code0
+     - supply to differential output rejection at 10 MHz at gain code 0, without mismatch
+     - 70.68
+     -
+     - 70.68
+     - dB
+     - tt, 1.8 V, 27 °C, code 0
+     - extracted
+   * - offset_code0
+     - differential output offset at gain code 0, every sample of fixed-seed mismatch
+     - 0.02
+     -
+     - 1.12
+     - mV
+     - tt, 1.8 V, 27 °C, code 0, 20 mismatch samples
+     - extracted
+   * - fvf_pm_codes
+     - phase margin of the flipped-voltage-follower loops at gain codes 0 and 2, where Rs is the whole ladder
+     - 69.19
+     -
+     - 73.71
+     - deg
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
+     - extracted
+   * - model_code0
+     - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 0
+     - -0.0432
+     - -0.0285
+     - -0.0155
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_gain_code0
+     - differential gain of the fitted model at 50 MHz at gain code 0
+     - -0.327
+     - -0.084
+     - 0.042
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_code1
+     - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 1
+     - -0.0444
+     - -0.029
+     - -0.0153
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_gain_code1
+     - differential gain of the fitted model at 50 MHz at gain code 1
+     - 2.926
+     - 3.178
+     - 3.309
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_code2
+     - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 2
+     - -0.0445
+     - -0.029
+     - -0.0147
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_gain_code2
+     - differential gain of the fitted model at 50 MHz at gain code 2
+     - 6.138
+     - 6.397
+     - 6.53
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_code3
+     - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 3
+     - -0.0306
+     - -0.0175
+     - -0.006
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_gain_code3
+     - differential gain of the fitted model at 50 MHz at gain code 3
+     - 8.894
+     - 9.194
+     - 9.369
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_code4
+     - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 4
+     - -0.0209
+     - -0.0102
+     - -0.0004
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_gain_code4
+     - differential gain of the fitted model at 50 MHz at gain code 4
+     - 11.62
+     - 11.94
+     - 12.14
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_code5
+     - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 5
+     - -0.0212
+     - -0.0087
+     - 0.0014
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
+   * - model_gain_code5
+     - differential gain of the fitted model at 50 MHz at gain code 5
+     - 14.56
+     - 14.89
+     - 15.09
+     - dB
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C
+     - model
 
 .. end generated table
 
@@ -533,7 +789,8 @@ The eye at the limiting-stage input for a 1 Gb/s PRBS7 of 30 mVppd from the
 
 Supply rejection against frequency, output-referred, without mismatch. The
 specification holds it at 10 MHz, where a null of the supply path sits at
-every corner; over 0.2 to 1 MHz it falls to about 35 dB.
+every corner. Near 400 kHz it falls to 34.8 dB (ff_hot) to 38.3 dB (ss_cold),
+and near 400 MHz to 32.5 to 33.4 dB.
 
 .. image:: datasheet/psrr.png
 

@@ -35,8 +35,8 @@ lines (see Gain code below), while cell 2 always runs at full gain.
 
 ## Results
 
-The figures are those of the CI run of commit RUNCOMMIT on 2026-12-20
-(`.ci/run` on a clean clone, RUNTIME on 8 cores). Both positions of the
+The figures are those of the CI run of commit 394ea9e on 2026-12-20
+(`.ci/run` on a clean clone, 24 min 18 s on 8 cores). Both positions of the
 unit cell are the drawn cell's extraction (signoff's extraction with its
 fingers folded back into devices), and the bias block and the offset servo
 are schematic. signoff prints every row as "met on the schematic", because two
@@ -87,10 +87,11 @@ larger sinks) was made for, the sinks' match over 20 samples at every corner
 (0.70 % at worst), the model's own gain at every code, the headroom rows, the
 servo's margin (76.3°), corner (32.5 kHz) and settling (1.39 mV at worst), and
 the offset (1.11 mV at code 6). The drawn cell had zero DRC errors in KLayout's
-and Magic's decks and an LVS match, and the cell row read CELLROW dB. The
+and Magic's decks and an LVS match, and the cell row read 8.66 to 8.92 dB. The
 flatness at the inner codes, which CI leaves out, is 0.386 dB at worst over
 tt, 3 V × 3 T (`make flatness-codes` on commit d03c48a, `doc/flatness_codes.txt`).
-The slowest run was SLOWEST.
+The slowest run was startup at ff_hot, 190 s, and the runs of the amplifier's
+sign-off took 9,292 CPU-seconds in all.
 
 ## Layout
 
@@ -127,12 +128,14 @@ items:
 
     make check
 
-Three more targets make what is committed from outside CI. `make datasheet
+Four more targets make what is committed from outside CI. `make datasheet
 RUN=DIR` draws the datasheet's curves and rewrites its table of
 characteristics from the outputs of one sign-off run (`DIR` is that run's
 `build/signoff/postamp`); `make model-records` fits the model at each corner
 and records its HD3 up to 600 mVppd and an eye over one PRBS15 period in
-`doc/model_records.rst`; `make picture` draws `doc/layout.png`.
+`doc/model_records.rst`; `make flatness-codes` records the flatness at the
+inner gain codes over 3 V × 3 T at tt in `doc/flatness_codes.txt`; `make
+picture` draws `doc/layout.png`.
 
 The project needs the sign-off command `signoff` on the PATH, ngspice 45,
 OpenVAF (which compiles the behavioural model), Magic, netgen and KLayout
@@ -184,6 +187,21 @@ Cs shrinks with it in switched sections, so that the peaking zero stays in
 place. Codes 1 and 0 leave Rs alone and steer a share of each mirror's
 current to the opposite output through cascode fingers that are otherwise
 off, so each output keeps its DC current and its drain capacitance.
+
+Measured at each code in the CI run of commit 394ea9e, extracted cell. The
+flatness at codes 0, 2 and 6 is the worst of tt over 3 V × 3 T; at the inner
+codes CI runs tt alone, and the whole grid is in `doc/flatness_codes.txt`.
+HD3 runs at codes 0, 2 and 6 only.
+
+| Code | Gain at tt (dB) | Step from the code below (dB) | Bandwidth, worst corner (MHz) | Flatness (dB) | HD3 at 300 mVppd, worst corner (dBc) | Noise at 10 MHz, tt (nV/√Hz) |
+|---|---|---|---|---|---|---|
+| 6 | 17.68 | 2.79 | 537 | 0.264 | -54.9 | 9.6 |
+| 5 | 14.89 | 2.95 | 540 | 0.244 (tt only) | not run | 12.2 |
+| 4 | 11.94 | 2.76 | 558 | 0.162 (tt only) | not run | 16.3 |
+| 3 | 9.18 | 2.81 | 582 | 0.091 (tt only) | not run | 21.7 |
+| 2 | 6.37 | 3.22 | 600 | 0.376 | -55.1 | 29.3 |
+| 1 | 3.15 | 3.26 | 606 | 0.287 (tt only) | not run | 42.0 |
+| 0 | -0.11 | - | 609 | 0.381 | -53.1 | 60.2 |
 
 ## Files
 
