@@ -13,7 +13,7 @@ XM1 d1 vn vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=2
 XM1C vn vnc d1 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 14, W/L 5 for a low VGS
 XM2 d2 vn vrb vss sky130_fd_pr__nfet_01v8 w=12 l=6 m=16 mult=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ K = 16 units, 148 mV across Rb
 XM2C vp vnc d2 vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 16 x XM1C, keeps XM2 out of triode under Rb
-XRB vrb vss vss sky130_fd_pr__res_high_po w=1.41 l=60 $ 14.1 kohm, for 55 uA sinks at tt: 10 % more current for the bandwidth of the gain step
+XRB vrb vss vss sky130_fd_pr__res_high_po w=1.41 l=60 $ 14.1 kohm, 55 uA sinks at tt for the gain step's bandwidth; the currents in the comments are those of 50 uA sinks
 XM3 d3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gm/ID 6, 10 uA, 240 um2 for a 0.6 % mirror error
 XM3C vn vpc d3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/ID 11, 10 uA
 XM4 d4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ as XM3

@@ -95,7 +95,8 @@ XSW5 t5p line1 t5n rsc sky130_fd_pr__nfet_01v8_lvt w=105 l=0.15 nf=7 ad=17.4 as=
 XSW4 t4p line2 t4n rsc sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=5 ad=13.05 as=13.05 pd=91.74 ps=91.74 $ 19 ohm at ss_hot, under Rs(12 dB) / 50
 XSW3 t3p line3 t3n rsc sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 24 ohm at ss_hot, under Rs(9 dB) / 50
 
-* Cs: a fixed part for 6 dB and a switched section for each ladder switch
+* Cs: a switched section for each ladder switch; at codes 2 to 0 the string and the open sections
+* alone give Rs*C
 * Each section is two MIM capacitors with their bottom plates on the inner nodes, which sit at the
 * virtual ground when the section's switch is on and are held by an off device when it is not.
 XCS6P yp c6p sky130_fd_pr__cap_mim_m3_1 w=24.2 l=8.85 $ 1.5 x the schematic's Rs*C share, tuned on the extracted cell against the droop at code 6
