@@ -1043,8 +1043,10 @@ Cell 1's outputs carry 192.4 and 187.8 fF of extracted wiring and junction
 capacitance, against 179.2 and 175.6 fF on the cell before the gain step
 (sums of the extracted capacitors on each net), 13.2 and 12.2 fF more. With
 the 2.3 fF more of cascode drain, that is about 15 fF, over the 10 fF budget.
-The extraction was not split by cause, so which wires add it is not known
-yet. The bandwidth rows hold with it.
+By partner net, outp couples 8.9 fF more to dn, 2.8 fF more to outn and 2.9 fF
+to ge and gf than before (extraction of commit 6fbaaaa against that of
+d1436a3), so most of it is the steering fingers' own wiring in the cascode
+islands. The bandwidth rows hold with it.
 
 Results at the committed sizes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
