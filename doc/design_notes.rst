@@ -846,6 +846,20 @@ Select pins left open in the ac bench
     that the deck never uses in braces. The ac bench therefore opens cell 1's
     select pins through a 1 PΩ resistor each when undriven is 1.
 
+Circuit faults shorted cmi to vdd in the drawn cell
+    With the gain step drawn, both circuit faults (the mirror drawn 1:1, and
+    M3/M4 with four fingers) stopped at their build: the patched cell's
+    extraction no longer matched its schematic, because cmi had merged with
+    vdd (first sign-off run of the drawn cell, commit e277cab, faults 1 of 3).
+    The source resistors' columns, the CMFB devices and the right-hand cmi
+    riser were placed from the mirror array's width, so a narrower patched
+    mirror moved them about 1 µm left, where the riser met a vdd shape of the
+    select block. The source resistors' inner edge is now held at the drawn
+    cell's value, with a check that the mirror's tap ring stays clear of it,
+    so the drawn cell is unchanged and a patched mirror leaves everything to
+    its right in place. Both patched cells then extracted, and the CI run of
+    394ea9e caught all three faults.
+
 Capacitance across Rs
 ~~~~~~~~~~~~~~~~~~~~~
 
