@@ -93,6 +93,12 @@ tt, 3 V × 3 T (`make flatness-codes` on commit d03c48a, `doc/flatness_codes.txt
 The slowest run was startup at ff_hot, 190 s, and the runs of the amplifier's
 sign-off took 9,292 CPU-seconds in all.
 
+Two budgets of the gain step are missed, and stand in `signoff/pending`
+although no row fails on them: each of cell 1's outputs carries about 15 fF
+more than before the gain step, against 10 fF, most of it the steering
+fingers' wiring, and Rs·C at codes 2 to 0 is 1.17 times code 6's on the
+extracted network, against 1.10 (design notes, Gain step).
+
 ## Layout
 
 ![unit cell](doc/layout.png)
