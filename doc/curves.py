@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from benches.eye_post import WINDOW  # noqa: E402
 from benches.stimulus import AMPLITUDE, BIT_PERIOD, BITS  # noqa: E402
 from measure import datasheet, devices  # noqa: E402
 from measure.eye import eye_opening  # noqa: E402
-from measure.noise import DUMMY, Block, cell_roles, contributions, grouped, label_for, read_printed  # noqa: E402
+from measure.noise import DUMMY, PRINTED, Block, cell_roles, contributions, grouped, label_for, read_printed  # noqa: E402
 from measure.prbs import prbs7  # noqa: E402
 from measure.wavefile import read_wrdata  # noqa: E402
 
@@ -38,7 +37,6 @@ CODES = range(7)
 FULL_CODE = 6
 FLATNESS_CODES = (0, 2, 6)
 HD3_CODES = (0, 2, 6)
-FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 CELL_ROLES = {
     "xm1": "input followers M1, M2",
@@ -161,9 +159,7 @@ def corner_curves(run, path, bench, name, vector, label, title):
 
 
 def flatness(run, folder):
-    row = next((row for row in run.config.rows if row.name == "flatness"), None)
-    if row is None or sorted(row.at) != ["temp", "vdd"]:
-        raise CurveError("the configuration has no flatness row with at-points of vdd and temp")
+    row = flatness_row(run)
     supplies, temperatures = _listed(row.at["vdd"]), _listed(row.at["temp"])
     corner = row.corners[0] if row.corners else run.typical
 
@@ -184,6 +180,14 @@ def flatness(run, folder):
     axes.set_title(f"Gain flatness at {corner} over supply and temperature ({run.netlist})")
     axes.legend(fontsize="small", ncol=2)
     return [saved(figure, axes, folder / "flatness.png")]
+
+
+def flatness_row(run):
+    """The flatness row, whose at-points of vdd and temp the curve and the code table take."""
+    row = next((row for row in run.config.rows if row.name == "flatness"), None)
+    if row is None or sorted(row.at) != ["temp", "vdd"]:
+        raise CurveError("the configuration has no flatness row with at-points of vdd and temp")
+    return row
 
 
 def psrr(run, folder):
@@ -321,8 +325,8 @@ def code_point(corner, code, **at):
 def printed(run, bench, point, name):
     """The last value that a run printed as 'name = number'."""
     log = "run.log" if (run.out / "spec" / bench / point / "run.log").is_file() else "command.log"
-    found = [match[2] for match in map(FIGURE_LINE.match, run.file(bench, point, log).read_text().splitlines())
-             if match and match[1] == name]
+    found = [match["value"] for match in map(PRINTED.match, run.file(bench, point, log).read_text().splitlines())
+             if match and match["name"] == name]
     if not found:
         raise CurveError(f"{bench}/{point}/{log}: no figure {name}")
     return float(found[-1])
@@ -330,9 +334,7 @@ def printed(run, bench, point, name):
 
 def code_table(run):
     """Gain, step, bandwidth, flatness, HD3 and noise at each code, as a reStructuredText list-table."""
-    row = next((row for row in run.config.rows if row.name == "flatness"), None)
-    if row is None or sorted(row.at) != ["temp", "vdd"]:
-        raise CurveError("the configuration has no flatness row with at-points of vdd and temp")
+    row = flatness_row(run)
     grid = [dict(temp=temperature, vdd=supply) for temperature in _listed(row.at["temp"]) for supply in _listed(row.at["vdd"])]
 
     gains = {code: printed(run, "ac", code_point(run.typical, code), "gain_db") for code in CODES}
