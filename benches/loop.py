@@ -24,16 +24,20 @@ class Loop:
     nets: tuple
     modes: dict
     sweep: str = loop.SWEEP
+    inputs: dict = dataclasses.field(default_factory=dict)
 
 
 # The offset servo closes a slow loop through cell 2's follower below about 100 kHz, which
 # would swamp the FVF's own loop gain, so the cell loops are swept from 1 MHz.
-# The servo is broken at the gates of its sense pair, which every path of its loop passes.
+# The CMFB loop is broken at the gate of its sense device (the amplifier's sense input in the
+# schematic), because the Miller capacitor and the amplifier's reference side straddle any
+# break at vcmfb. The servo is broken at the gates of its sense pair, which every path of its
+# loop passes.
 # It has no common-mode loop, and its sweep starts low enough to see its DC gain.
 CELL_SWEEP = "dec 20 1meg 20g"
 LOOPS = {
     "fvf": Loop("postamp_cell", ("xp", "xn"), loop.MODES, CELL_SWEEP),
-    "cmfb": Loop("postamp_cell", ("vcmfb",), {"loop": (1,)}, CELL_SWEEP),
+    "cmfb": Loop("postamp_cell", ("cmo",), {"loop": (1,)}, CELL_SWEEP, {"postamp_cmfb": ("sense",)}),
     "servo": Loop("postamp_servo", ("gp", "gn"), {"dm": (1, -1)}, "dec 20 10 1g"),
 }
 
@@ -76,7 +80,7 @@ def run(name, top_path, harness_path):
 
     # probed cell
     netlist = netlist_path.read_text()
-    probed = probe.probe_subckt(netlist, cell, f"{cell}_probed", nets)
+    probed = probe.probe_subckt(netlist, cell, f"{cell}_probed", nets, inputs=chosen.inputs)
     probed_path = folder.resolve() / f"{name}_{cell}_probed.spice"
     probed_path.write_text(probed.text)
     for net, count in probed.moved.items():

@@ -138,14 +138,19 @@ def renamed_copy(text, subckt, new_name, calls=None):
     return _join(cards)
 
 
-def probe_subckt(text, subckt, new_name, nets, models=SKY130_MOSFETS, pieces=True):
+def probe_subckt(text, subckt, new_name, nets, models=SKY130_MOSFETS, pieces=True, inputs=None):
     """A renamed copy of subckt with a Tian probe in each of nets, and the gates moved per net.
 
     Gate terminals (drain gate source bulk) of MOSFETs on a net move to
     NET_loop, except diode-connected ones whose drain is on the same net.
-    models holds exact names or shell patterns. With pieces, gates on an
-    extracted net's pieces (NET__*) move too, because a gate left on a piece
-    would close the loop around the probe. The probe of net xp is
+    inputs maps a subcircuit to port names that count as gates, so that an
+    instance of it has those ports moved too: {"postamp_cmfb": ["sense"]}
+    moves the sense input of a schematic's CMFB instance, where a flat
+    extraction shows the sense device's gate itself. text must define each
+    of those subcircuits that the copy calls. models holds exact names or
+    shell patterns. With pieces, gates on an extracted net's pieces (NET__*)
+    move too, because a gate left on a piece would close the loop around the
+    probe. The probe of net xp is
         Vloop_xp xp xp_loop dc 0 ac {vinj_xp}
         Iloop_xp 0 xp_loop dc 0 ac {iinj_xp}
     and the deck sets vinj_xp and iinj_xp per run (see measure.loop).
@@ -167,11 +172,26 @@ def probe_subckt(text, subckt, new_name, nets, models=SKY130_MOSFETS, pieces=Tru
                 raise NetlistError(f"subcircuit {subckt} already uses the name {taken}")
         plan[net] = (tag, new_net)
 
+    inputs = {name.lower(): names for name, names in (inputs or {}).items()}
+    ports = _input_positions(text, inputs)
     moved = {net: 0 for net in nets}
     for card in body:
         if not card.words or card.kind in "*.":
             continue
         head, model = _element(card)
+        if card.kind == "x" and model.lower() in inputs:
+            if model.lower() not in ports:
+                raise NetlistError(f"line {card.first}: {head[0]} calls {model}, which the netlist does not define")
+            positions, count = ports[model.lower()]
+            if len(head) != count + 2:
+                raise NetlistError(f"line {card.first}: {head[0]} gives {len(head) - 2} nodes to {model}, which has {count} ports")
+            for position in positions:
+                for net in nets:
+                    if _on_net(head[position].lower(), net, pieces):
+                        card.replace(position, plan[net][1])
+                        moved[net] += 1
+                        break
+            continue
         if not _is_mosfet(card, head, model, models):
             continue
         if len(head) != 6:
@@ -224,6 +244,23 @@ def parameters(card):
             raise NetlistError(f"line {card.first}: cannot read the parameter {word!r} of {card.word(0)}")
         pairs.append((name.lower(), value))
     return pairs
+
+
+def _input_positions(text, inputs):
+    """{subcircuit: (word positions of the input ports in an X card, number of ports)} for those that text defines."""
+    cards = parse_cards(text)
+    blocks = subckt_blocks(cards)
+    found = {}
+    for name, ports in inputs.items():
+        if name.lower() not in blocks:
+            continue
+        definition = cards[blocks[name.lower()][0]].head()[2:]
+        order = [port.lower() for port in definition]
+        missing = [port for port in ports if port.lower() not in order]
+        if missing or not ports:
+            raise NetlistError(f"subcircuit {name} has no port {', '.join(missing) or '(none given)'}")
+        found[name.lower()] = (sorted(order.index(port.lower()) + 1 for port in ports), len(order))
+    return found
 
 
 def _block(text, subckt):

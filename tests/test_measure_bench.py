@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import re
@@ -6,12 +8,17 @@ import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import numpy as np
 from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from benches import loop as bench  # noqa: E402
+
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -39,10 +46,8 @@ def expected_margins():
         fvf[mode] = analytic_margin(lambda s, cross=cross: p["gfa"] / (1 / p["r1"] + s * p["c1"])
                                     * (p["g2"] + cross) / (xp_admittance + s * xp_capacitance))
     cmfb = {}
-    for position, (load_admittance, load_capacitance) in {"cell1": (0, p["cgin"]), "cell2": (1 / p["rharness"], p["charness"])}.items():
-        cmfb[position] = analytic_margin(
-            lambda s, g=load_admittance, c=load_capacitance: p["g9"] / (1 / p["rload"] + g + s * (p["cload"] + c))
-            * 2 * p["gcmfb"] / (1 / p["rcmfb"] + p["gcdiode"] + s * (p["ccmfb"] + p["cgcdiode"] + 2 * p["cg9"])))
+    for position, load in {"cell1": (0, p["cgin"]), "cell2": (1 / p["rharness"], p["charness"])}.items():
+        cmfb[position] = analytic_margin(lambda s, load=load: cmfb_return_ratio(p, load, s))
     # servo: sense resistor into the moved gate, integrator, crossed trims into the harness loads
     def servo(s):
         sense = 1 / (p["rsv"] + 1 / (s * p["cgsv"]))
@@ -54,6 +59,25 @@ def expected_margins():
         "cmfb": cmfb,
         "servo": {"servo": analytic_margin(servo)},
     }
+
+
+def cmfb_return_ratio(p, load, s):
+    """Return ratio of the toy CMFB's sense device, by nodal analysis of the common-mode half circuit.
+
+    Both halves are merged; the unknowns are the outputs, cmo and vcmfb. The
+    sense device's transconductance is driven by a unit test voltage, and T
+    is minus what comes back on its gate.
+    """
+    conductance, capacitance = load
+    output = 2 * (1 / p["rload"] + conductance + s * (p["cload"] + capacitance))
+    sense = 2 / p["rsense"]
+    amplifier = 1 / p["rcmfb"] + p["gcdiode"] + s * (p["ccmfb"] + p["cgcdiode"] + 2 * p["cg9"])
+    miller = s * p["cmiller"]
+    matrix = np.array([[output + sense, -sense, 2 * p["g9"]],
+                       [-sense, sense + s * p["cgsense"] + miller, -miller],
+                       [0, -miller, amplifier + miller]], dtype=complex)
+    returned = np.linalg.solve(matrix, np.array([0, 0, p["gsense"]], dtype=complex))
+    return -returned[1]
 
 
 def run_bench(loop, folder, header="loop_toy_header.spice", cells="loop_toy_cells.spice", harness="loop_toy_harness.spice"):
@@ -97,8 +121,23 @@ class LoopBenchTest(unittest.TestCase):
 
     def test_cmfb(self):
         values = self.check("cmfb")
-        self.assertEqual(values["gates_moved_vcmfb"], 2)
-        self.assertGreater(self.expected["cmfb"]["cell2"] - self.expected["cmfb"]["cell1"], 10)
+        self.assertEqual(values["gates_moved_cmo"], 1)
+        self.assertGreater(self.expected["cmfb"]["cell2"] - self.expected["cmfb"]["cell1"], 8)
+
+    def test_cmfb_break_at_the_loads_misses(self):
+        # A break at the loads' gates leaves the Miller capacitor and the sense device closed
+        # round vcmfb on the driven side, and overstates the toy's margin.
+        loads = bench.Loop("postamp_cell", ("vcmfb",), {"loop": (1,)}, bench.CELL_SWEEP)
+        environment = {"SIGNOFF_DIR": None, "SIGNOFF_HEADER": str(CASES / "loop_toy_header.spice"),
+                       "SIGNOFF_NETLIST": str(CASES / "loop_toy_cells.spice"), "SIGNOFF_CORNER": "tt"}
+        with tempfile.TemporaryDirectory() as folder:
+            environment["SIGNOFF_DIR"] = folder
+            with mock.patch.dict(bench.LOOPS, {"loads": loads}), mock.patch.dict(os.environ, environment), \
+                    contextlib.redirect_stdout(io.StringIO()):
+                margins, failures = bench.run("loads", CASES / "loop_toy_top.spice", CASES / "loop_toy_harness.spice")
+        self.assertEqual(failures, [])
+        for position, margin in self.expected["cmfb"].items():
+            self.assertGreater(margins[position].pm_deg - margin, 10, position)
 
     def test_servo(self):
         with tempfile.TemporaryDirectory() as folder:

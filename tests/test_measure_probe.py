@@ -50,6 +50,30 @@ class ProbeWriterTest(unittest.TestCase):
         self.assertEqual(card_of(probed.text, "xcmfb"), "xcmfb outp outn vcmfb vss postamp_cmfb")
         self.assertEqual(card_of(probed.text, "xm10").split()[2], "vcmfb_loop")
 
+    def test_subcircuit_input(self):
+        # the schematic's CMFB instance: its first port counts as a gate, the second does not
+        probed = probe.probe_subckt(CELLS, "postamp_cell", "postamp_cell_probed", ["outn"], inputs={"POSTAMP_CMFB": ["outn"]})
+        self.assertEqual(probed.moved, {"outn": 1})
+        self.assertEqual(card_of(probed.text, "xcmfb"), "xcmfb outp outn_loop vcmfb vss postamp_cmfb")
+        self.assertEqual(card_of(probed.text, "xm10"), "xm10 outn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15")
+        probed = probe.probe_subckt(CELLS, "postamp_cell", "postamp_cell_probed", ["vcmfb"], inputs={"postamp_cmfb": ["outp"]})
+        self.assertEqual(probed.moved, {"vcmfb": 2})
+        self.assertEqual(card_of(probed.text, "xcmfb"), "xcmfb outp outn vcmfb vss postamp_cmfb")
+        # a flat netlist that never calls the subcircuit needs no definition of it
+        flat = CELLS.split(".subckt postamp_cmfb")[0].replace("xcmfb outp outn vcmfb vss postamp_cmfb\n", "")
+        self.assertEqual(probe.probe_subckt(flat, "postamp_cell", "probed", ["xp"], inputs={"postamp_cmfb": ["outp"]}).moved, {"xp": 2})
+
+    def test_subcircuit_input_refusals(self):
+        cases = {
+            "no such port": (CELLS, {"postamp_cmfb": ["nokit"]}),
+            "no port given": (CELLS, {"postamp_cmfb": []}),
+            "called but not defined": (CELLS.split(".subckt postamp_cmfb")[0], {"postamp_cmfb": ["outn"]}),
+            "too few nodes": (CELLS.replace("xcmfb outp outn vcmfb vss", "xcmfb outp outn vcmfb"), {"postamp_cmfb": ["outn"]}),
+        }
+        for what, (text, inputs) in cases.items():
+            with self.subTest(what), self.assertRaises(probe.NetlistError):
+                probe.probe_subckt(text, "postamp_cell", "probed", ["outn"], inputs=inputs)
+
     def test_pieces_off(self):
         probed = probe.probe_subckt(CELLS, "postamp_cell", "postamp_cell_probed", ["xp"], pieces=False)
         self.assertEqual(probed.moved, {"xp": 1})

@@ -28,16 +28,18 @@ rlp outp vdd {rload}
 rln outn vdd {rload}
 clp outp vss {cload} $ output pole of the CMFB loop, with the next stage
 cln outn vss {cload}
-xcmfb outp outn vcmfb vss postamp_cmfb
+rsp outp cmo {rsense} $ centre-tapped sense resistors
+rsn outn cmo {rsense}
+cc vcmfb cmo {cmiller} $ Miller capacitor, straddles a break at vcmfb
+xcmfb cmo vcmfb vss postamp_cmfb
 rbias nbias vss 100k
 .ends
 
-.subckt postamp_cmfb outp outn vcmfb vss
-gcp vss vcmfb outp vss {gcmfb} $ senses the output common mode
-gcn vss vcmfb outn vss {gcmfb}
-rc vcmfb vss {rcmfb}
-cc vcmfb vss {ccmfb} $ second pole of the CMFB loop
-xmd vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 gm={gcdiode} cg={cgcdiode} $ diode load, stays on vcmfb
+.subckt postamp_cmfb sense out vss
+xms out sense vss vss sky130_fd_pr__nfet_01v8 gm={-gsense} cg={cgsense} $ sense device, its negative gm keeps the loop negative
+rc out vss {rcmfb}
+cc out vss {ccmfb} $ second pole of the CMFB loop
+xmd out out vss vss sky130_fd_pr__nfet_01v8 gm={gcdiode} cg={cgcdiode} $ diode load, stays on out
 .ends
 
 .subckt postamp_bias nbias en vdd vss

@@ -3,8 +3,8 @@
 .param vdd=1.8
 .param gfa=10m r1=10k c1=20p g2=10m gx=4m r2=2k c2=100f
 .param gdiode=0.5m cdiode=10f cg3=20f cg7=15f cgin=5f
-.param g9=2m cg9=20f rload=2k cload=50f
-.param gcmfb=1m rcmfb=10k ccmfb=50f gcdiode=2m cgcdiode=10f
+.param g9=2m cg9=20f rload=2k cload=200f
+.param gsense=2m cgsense=10f rsense=3k cmiller=50f rcmfb=10k ccmfb=50f gcdiode=2m cgcdiode=10f
 .param charness=100f rharness=100k
 .param rsv=500k cgsv=1p gsv1=1u risv=100meg cisv=10p gsv2=1m rtsv=4k ctsv=50f
 
