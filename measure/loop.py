@@ -163,6 +163,12 @@ def phase_margin(frequency, loop_gain):
         share = level[k] / (level[k] - level[k + 1])
         ugf = 10 ** (math.log10(frequency[k]) + share * math.log10(frequency[k + 1] / frequency[k]))
         crossings.append((float(ugf), float(180 + phase[k] + share * (phase[k + 1] - phase[k]))))
+    # A margin over 180 deg means T leads where it falls through unity, which only a loop gain
+    # with a right-half-plane pole does, and then no margin tells its stability.
+    for ugf, pm in crossings:
+        if pm > 180:
+            raise ValueError(f"T leads by {pm - 180:.1f} deg at its unity crossing {ugf:.3g} Hz: "
+                             "a right-half-plane pole in T, so a phase margin does not apply")
     ugf, pm = min(crossings, key=lambda crossing: crossing[1])
     return Margin(pm_deg=pm, ugf_hz=ugf, crossings=tuple(crossings))
 

@@ -119,6 +119,15 @@ class PhaseMarginTest(unittest.TestCase):
         self.assertLess(expected, -46)
         self.assertAlmostEqual(loop.phase_margin(FREQUENCY, gain).pm_deg, expected, delta=0.1)
 
+    def test_right_half_plane_pole_refused(self):
+        # an inner loop gone unstable: the phase rises while |T| falls, and reads as 352 deg
+        stable = 30 / (1 + 1j * FREQUENCY / 1e6) / (1 + 1j * FREQUENCY / 200e6)
+        self.assertLess(loop.phase_margin(FREQUENCY, stable).pm_deg, 180)
+        leading = 30 * (1 + 1j * FREQUENCY / 2e6) / (1 - 1j * FREQUENCY / 1e6) / (1 + 1j * FREQUENCY / 1e9) ** 2
+        self.assertGreater(leading[0].real, 0)
+        with self.assertRaises(ValueError):
+            loop.phase_margin(FREQUENCY, leading)
+
     def test_refusals(self):
         with self.assertRaises(ValueError):
             loop.phase_margin(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
