@@ -164,8 +164,14 @@ XRLN4 rln3 cmo vss sky130_fd_pr__res_high_po w=5.73 l=2.2 m=2 $ unit
 XRCM1 inp cmi vss sky130_fd_pr__res_high_po w=0.35 l=34 $ 35 kohm, over 40 RL halves
 XRCM2 inn cmi vss sky130_fd_pr__res_high_po w=0.35 l=34 $ as XRCM1
 
+* CMFB reference, the input common mode on a pair of its own
+* The cascodes' gate-drain capacitance carries the output common mode into cmi with the opposite
+* sign to the CMFB's own path, so the reference is kept off cmi.
+XRCR1 inp cmr vss sky130_fd_pr__res_high_po w=0.35 l=34 $ as XRCM1; only the reference gate sits on cmr
+XRCR2 inn cmr vss sky130_fd_pr__res_high_po w=0.35 l=34 $ as XRCR1
+
 * common-mode feedback, compensated between its output and the sensed common mode
-XCMFB cmo cmi vcmfb nbias vdd vss postamp_cmfb
+XCMFB cmo cmr vcmfb nbias vdd vss postamp_cmfb
 XCC vcmfb cmo sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 fF Miller capacitor, splits the load-gate and output poles
 
 

@@ -65,6 +65,7 @@ CELL_ROLES = {
     "xrl*": "RL",
     "xrd*": "source resistors RD",
     "xrcm?": "Rcm",
+    "xrcr?": "CMFB reference resistors",
 }
 SERVO_ROLES = {
     "xrg?": "Gm2 gate filters RGI, RGD",

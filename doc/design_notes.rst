@@ -1106,3 +1106,59 @@ on it.
    * - Gain with every select pin open
      - 17.39 to 17.91 dB
      - ac, all corners, undriven 1
+
+CMFB loop margin
+----------------
+
+The CMFB loop bench once broke the loop at vcmfb and moved only the loads'
+gates. The Miller capacitor XCC (vcmfb to cmo) and the CMFB amplifier's output
+stayed on the driven side, so a loop closed inside the break, and the bench
+read 72.8° at worst where the whole loop had 32 to 44°. The bench now breaks
+the loop at the gate of the sense device XMC1, which every path of the loop
+passes: 37.96° at tt on the extracted cell of commit da14e29 and 35.89° on its
+schematic (``signoff sim cmfb_loop --corner tt``, with and without
+``--schematic``). The loop gain at tt on the schematic was flat to 3 MHz but
+had already lost 98° of phase by 10 MHz, where Miller splitting would have
+put one pole near 2 MHz and the other past the crossover.
+
+The cause lay in the amplifier's reference. XMC2 took its gate from cmi,
+which also drives the cascodes M11 and M12. Their gate capacitance carries
+the output common mode into cmi, and through XMC2 and the loads that closes
+a positive loop inside the CMFB loop. Tries on the schematic (``signoff sim
+cmfb_loop --schematic``, tt and ff_cold, code 6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ff_cold
+   * - none
+     - 35.9°
+     - 32.3° (extracted)
+   * - XCC doubled to 1.2 pF
+     - 59.4°
+     - 52.0°
+   * - CMFB current halved, diodes and tail scaled with it
+     - 48.5°
+     - 41.5°
+   * - reference through 200 kΩ and 2 pF from cmi (ideal parts)
+     - 72.2°
+     - 68.5°
+   * - reference on a pair of its own, 35 kΩ from each input
+     - 69.4°
+     - 64.9°
+   * - 1.8 pF MIM from cmi to ground
+     - 72.9°
+     - 69.2°
+
+Without XCC the loop gain's phase rose from 19° at 1 MHz, the mark of a
+right-half-plane pole from the inner positive loop, and the bench printed a
+margin of 352°.
+
+Fix: the reference has a pair of its own (XRCR1 and XRCR2, 35 kΩ each, as
+Rcm), so only XMC2's gate sits on cmr. It costs two 0.35 by 34 µm strips at
+the lower left of the cell and a gate bus, and the cell grew 0.7 µm in
+height. XCC and the CMFB amplifier keep their sizes. On the extracted cell
+the worst margin is 65.1° at ff_cold (``signoff sim cmfb_loop`` at the five
+corners, codes 0, 2 and 6, on the work tree before commit).

@@ -61,9 +61,11 @@ in the design and the check that covers it. Rows are named as in
      - medium
      - The loop benches write a renamed, probed copy of the cell, used in one
        position per run; only MOSFET gates on the broken net move, and
-       diode-connected devices stay.
-     - ``fvf_pm`` and ``cmfb_pm``; tests/test_measure_probe.py and
-       tests/test_measure_bench.py (analytic 60° and 90° loops)
+       diode-connected devices stay. The CMFB loop breaks at its sense gate,
+       because the Miller capacitor straddled a break at vcmfb.
+     - ``fvf_pm``, ``cmfb_pm`` and ``cmfb_pm_codes``; tests/test_measure_probe.py
+       and tests/test_measure_bench.py (analytic 60° and 90° loops, and a
+       Miller capacitor across the old break)
    * - 6
      - The model's agreement row cannot see a circuit slip that moves model
        and transistors together.

@@ -108,7 +108,7 @@ NETS = {
     "MT2": ("nbias", "ib", "pt", "vdd"),
     "MT3": ("nbias", "nbias", "vss", "vss"),
     "MC1": ("xcmfb_side", "cmo", "xcmfb_tail", "vss"),
-    "MC2": ("vcmfb", "cmi", "xcmfb_tail", "vss"),
+    "MC2": ("vcmfb", "cmr", "xcmfb_tail", "vss"),
     "MC5": ("xcmfb_tail", "nbias", "vss", "vss"),
     "MC3": ("xcmfb_side", "xcmfb_side", "vdd", "vdd"),
     "MC4": ("vcmfb", "vcmfb", "vdd", "vdd"),
@@ -590,7 +590,7 @@ for net in ("s3", "s4", "s7", "s8"):
 well_kind, _, well_length, _ = device("M1")
 well_width = max(device(name)[1] for island in ISLANDS for name in island)
 island_fingers = split([name for island in ISLANDS for name in island])
-gate_nets = ["inp", "inn", "cmi", "ge", "gf"]
+gate_nets = ["inp", "inn", "cmi", "ge", "gf", "cmr"]
 GATE_MARGIN = 0.65 + (len(gate_nets) - 1) * GATE_BUS_PITCH + GATE_BUS + 0.2
 TAP_MARGIN = 0.76 + draw.TAP_WIDTH + draw.PTAP_NWELL_SPACE
 holes, counts = [], iter(island_fingers)
@@ -634,35 +634,39 @@ for net in ("xp", "xn", "yp", "yn", "dp", "dn"):
 
 # gate buses in the holes' lower margin; the steering gates come up from their drivers on the right
 RCM_X = [snap(-rd_outer - 9.0), snap(-rd_outer - 5.5)]
+RCR_X = [snap(RCM_X[0] - 7.5), snap(RCM_X[0] - 4.0)]
 X_CMI = (snap(RCM_X[0] - 1.2), snap(rd_outer + 2.45))
+X_CMR = (snap(RCR_X[0] + 0.5), snap(rd_outer + 1.2))
 steering = {net: [mos.gate.x0 for name, mos in island_rows if NETS[name][1] == net] for net in ("ge", "gf")}
 gate_spans = {"inp": (-HALF_WIDTH, pair_right), "inn": (-HALF_WIDTH, pair_right),
-              "cmi": (X_CMI[0] - 0.4, X_CMI[1] + 0.4),
+              "cmi": (X_CMI[0] - 0.4, X_CMI[1] + 0.4), "cmr": (X_CMR[0] - 0.4, X_CMR[1] + 0.4),
               "ge": (min(steering["ge"]), X_GE + 0.3), "gf": (min(steering["gf"]), X_GF + 0.3)}
 well_gates = buses("met2", gate_nets, row_bottom - 0.65, -1, GATE_BUS, gate_spans, GATE_BUS_PITCH - GATE_BUS)
 for name, mos in island_rows:
     for x in (mos.gate.x0 + 0.4, mos.gate.x1 - 0.4):
         gate_stub(mos.gate, well_gates[NETS[name][1]], x)
-for net in ("cmi", "ge", "gf"):
+for net in ("cmi", "ge", "gf", "cmr"):
     label(well_gates[net], net)
 
-# Rcm in series segments, cmi at the bottom
+# Rcm and the CMFB reference's pair in series segments, cmi and cmr at the bottom
 
 rcm_width, rcm_length, rcm_segments = RCM
-rcm = [draw.res_high_po(cell, x, Y_ROW0, rcm_width, rcm_length, segments=rcm_segments) for x in RCM_X]
-for resistor, net in zip(rcm, ("inp", "inn")):
-    x, y = resistor.b.center
-    bus = well_gates[net]
-    via_stack(cell, "met1", "met3", x, y, 0.6, 1.0)
-    box(cell, "met3", x - 0.3, y, x + 0.3, bus.center[1])
-    via_stack(cell, "met2", "met3", x, bus.center[1], 0.6, bus.height)
-low = rcm[0].a.center[1]
-for resistor in rcm:
-    via_stack(cell, "met1", "met2", *resistor.a.center, 0.6, 1.0)
-box(cell, "met2", X_CMI[0] - 0.3, low - 0.3, rcm[-1].a.center[0] + 0.3, low + 0.3)
-via_stack(cell, "met2", "met3", X_CMI[0], low, 0.6, 0.6)
-box(cell, "met3", X_CMI[0] - 0.3, low, X_CMI[0] + 0.3, well_gates["cmi"].center[1])
-via_stack(cell, "met2", "met3", X_CMI[0], well_gates["cmi"].center[1], 0.6, GATE_BUS)
+for xs, net, x_riser in ((RCM_X, "cmi", X_CMI[0]), (RCR_X, "cmr", X_CMR[0])):
+    pair = [draw.res_high_po(cell, x, Y_ROW0, rcm_width, rcm_length, segments=rcm_segments) for x in xs]
+    for resistor, end in zip(pair, ("inp", "inn")):
+        x, y = resistor.b.center
+        bus = well_gates[end]
+        via_stack(cell, "met1", "met3", x, y, 0.6, 1.0)
+        box(cell, "met3", x - 0.3, y, x + 0.3, bus.center[1])
+        via_stack(cell, "met2", "met3", x, bus.center[1], 0.6, bus.height)
+    low = pair[0].a.center[1]
+    for resistor in pair:
+        via_stack(cell, "met1", "met2", *resistor.a.center, 0.6, 1.0)
+    box(cell, "met2", min(x_riser, pair[0].a.center[0]) - 0.3, low - 0.3,
+        max(x_riser, pair[-1].a.center[0]) + 0.3, low + 0.3)
+    via_stack(cell, "met2", "met3", x_riser, low, 0.6, 0.6)
+    box(cell, "met3", x_riser - 0.3, low, x_riser + 0.3, well_gates[net].center[1])
+    via_stack(cell, "met2", "met3", x_riser, well_gates[net].center[1], 0.6, GATE_BUS)
 
 # CMFB pair, tail and bias diode, beside the right source resistors
 
@@ -699,10 +703,10 @@ gate_y = mc1.gate.center[1] + 0.2
 via_stack(cell, "met1", "met3", mc1.gate.center[0], gate_y, 0.6, 0.6)
 box(cell, "met1", mc1.gate.center[0] - 0.3, mc1.gate.y0, mc1.gate.center[0] + 0.3, gate_y + 0.3)
 cmfb_buses["cmo"] = box(cell, "met3", mc1.gate.center[0] - 0.3, gate_y - 0.3, X_CMO + 0.3, gate_y + 0.3)
-via_stack(cell, "met1", "met3", X_CMI[1], gate_y, 0.6, 0.6)
-box(cell, "met1", mc2.gate.x0, mc2.gate.y0, X_CMI[1] + 0.3, gate_y + 0.3)
-box(cell, "met3", X_CMI[1] - 0.3, gate_y, X_CMI[1] + 0.3, well_gates["cmi"].center[1])
-via_stack(cell, "met2", "met3", X_CMI[1], well_gates["cmi"].center[1], 0.6, GATE_BUS)
+via_stack(cell, "met1", "met3", X_CMR[1], gate_y, 0.6, 0.6)
+box(cell, "met1", X_CMR[1] - 0.3, mc2.gate.y0, mc2.gate.x1, gate_y + 0.3)
+box(cell, "met3", X_CMR[1] - 0.3, gate_y, X_CMR[1] + 0.3, well_gates["cmr"].center[1])
+via_stack(cell, "met2", "met3", X_CMR[1], well_gates["cmr"].center[1], 0.6, GATE_BUS)
 label(cmfb_buses["xcmfb_side"], "xcmfb_side")
 label(cmfb_buses["nbias"], "nbias")
 
@@ -1245,6 +1249,8 @@ via_stack(cell, "met1", "met2", X_VDD_SELECT, gate_row[0].center[1], 0.3, gate_r
 cmi_y = select["GF"][1].source.center[1]
 box(cell, "met2", X_CMI[1] - 0.19, cmi_y - 0.19, select["GE"][1].source.center[0] + 0.19, cmi_y + 0.19)
 via_stack(cell, "met2", "met3", X_CMI[1], cmi_y, 0.38, 0.38)
+box(cell, "met3", X_CMI[1] - 0.3, cmi_y - 0.19, X_CMI[1] + 0.3, well_gates["cmi"].center[1])
+via_stack(cell, "met2", "met3", X_CMI[1], well_gates["cmi"].center[1], 0.6, GATE_BUS)
 for role in ("GF", "GE"):
     pad = select[role][1].source
     box(cell, "met1", pad.x0, cmi_y - 0.175, pad.x1, cmi_y + 0.175)
