@@ -33,7 +33,7 @@ Pins
      - Description
    * - inp, inn
      - input
-     - differential input, 1.2 V common mode from the front end, 35 kΩ per side to the cell's common-mode node
+     - differential input, 1.2 V common mode from the front end, with 35 kΩ per side to the cell's common-mode node and 35 kΩ per side to the CMFB reference
    * - outp, outn
      - output
      - differential output to the limiting stage, about 1.19 V common mode

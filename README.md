@@ -106,8 +106,9 @@ extracted network, against 1.10 (design notes, Gain step).
 The unit cell is 102.4 µm by 149.8 µm (15,351 µm² by signoff's figure, 22 % more
 than before the gain step). `layout/postamp_cell.py` draws it with gdstk, and
 `layout/picture.py` made the picture from that GDS (`make picture`). From bottom
-to top it holds the mirror array and its source resistors, with the select
-inputs at the lower right, and then the followers and cascodes in isolated
+to top it holds the mirror array and its source resistors, with the Rcm pair
+and the CMFB reference's pair at the lower left and the select inputs at the
+lower right, and then the followers and cascodes in isolated
 p-wells of one deep n-well, where each cascode island also holds three steering
 fingers. The ladder switches sit at the centre in an isolated p-well on rsc,
 stacked on that deep n-well, each switch in two halves that mirror each other
