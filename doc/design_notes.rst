@@ -1113,13 +1113,13 @@ CMFB loop margin
 The CMFB loop bench once broke the loop at vcmfb and moved only the loads'
 gates. The Miller capacitor XCC (vcmfb to cmo) and the CMFB amplifier's output
 stayed on the driven side, so a loop closed inside the break, and the bench
-read 72.8° at worst where the whole loop had 32 to 44°. The bench now breaks
-the loop at the gate of the sense device XMC1, which every path of the loop
-passes: 37.96° at tt on the extracted cell of commit da14e29 and 35.89° on its
-schematic (``signoff sim cmfb_loop --corner tt``, with and without
-``--schematic``). The loop gain at tt on the schematic was flat to 3 MHz but
-had already lost 98° of phase by 10 MHz, where Miller splitting would have
-put one pole near 2 MHz and the other past the crossover.
+read 72.8° at worst. The bench now breaks the loop at the gate of the sense
+device XMC1, which every path of the loop passes: 37.96° at tt on the
+extracted cell of commit da14e29 and 35.89° on its schematic (``signoff sim
+cmfb_loop --corner tt``, with and without ``--schematic``). The loop gain at
+tt on the schematic was flat to 3 MHz but had already lost 98° of phase by
+10 MHz, where a hand estimate of the Miller splitting put one pole near 2 MHz
+and the other past the crossover.
 
 The cause lay in the amplifier's reference. XMC2 took its gate from cmi,
 which also drives the cascodes M11 and M12. Their gate capacitance carries
@@ -1135,7 +1135,7 @@ cmfb_loop --schematic``, tt and ff_cold, code 6):
      - ff_cold
    * - none
      - 35.9°
-     - 32.3° (extracted)
+     - 29.3°
    * - XCC doubled to 1.2 pF
      - 59.4°
      - 52.0°
@@ -1154,11 +1154,16 @@ cmfb_loop --schematic``, tt and ff_cold, code 6):
 
 Without XCC the loop gain's phase rose from 19° at 1 MHz, the mark of a
 right-half-plane pole from the inner positive loop, and the bench printed a
-margin of 352°.
+margin of 352°. Cell 1 of da14e29 at code 0 (ff_cold, schematic) read 388°
+the same way. The loop measurement now refuses a margin over 180°.
 
 Fix: the reference has a pair of its own (XRCR1 and XRCR2, 35 kΩ each, as
 Rcm), so only XMC2's gate sits on cmr. It costs two 0.35 by 34 µm strips at
 the lower left of the cell and a gate bus, and the cell grew 0.7 µm in
 height. XCC and the CMFB amplifier keep their sizes. On the extracted cell
 the worst margin is 65.1° at ff_cold (``signoff sim cmfb_loop`` at the five
-corners, codes 0, 2 and 6, on the work tree before commit).
+corners, codes 0, 2 and 6, on the circuit and layout of commit 2b74dba). A common-mode
+step of 20 µA into each of cell 1's outputs (dev run on that extraction, tt
+and ff_cold, 0.2 ns edges) lifts their common mode by 15.0 and 14.1 mV at
+the peak, and it then dips below its settled value by 1.7 % and 3.8 % of
+that peak.
