@@ -95,8 +95,8 @@ resistance and capacitance, ff_cold (1.89 V, -40 °C) and ff_hot (1.89 V,
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one CI run, that of commit 394ea9e on
-2026-12-20 (``.ci/run`` on a clean clone, 24 min 18 s on 8 cores), in which
+Every figure below comes from one CI run, that of commit 26f502c on
+2026-12-21 (``.ci/run`` on a clean clone, 61 min 10 s on 8 cores), in which
 the cell's configuration ended in SIGNOFF PASS and the amplifier's in SIGNOFF
 OPEN, with only the control logic's rows, not built yet, open. The table was written by
 ``make datasheet`` from that run's ``values.csv``.
@@ -123,41 +123,41 @@ those transistors at the same corner. The typical value is the one at tt and
      - Source
    * - gain
      - differential gain at 50 MHz, input pins to output pins, extracted cell
-     - 17.36
-     - 17.68
-     - 17.89
+     - 17.26
+     - 17.58
+     - 17.79
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - bandwidth
      - -3 dB bandwidth, extracted cell
-     - 536.7
-     - 582.3
-     - 634.7
+     - 537.7
+     - 583.5
+     - 636
      - MHz
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - flatness
      - largest deviation of the gain from its 50 MHz value between 1 and 300 MHz, extracted cell
-     - 0.06929
-     - 0.1351
-     - 0.264
+     - 0.07157
+     - 0.1276
+     - 0.2556
      - dB
      - tt, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - hd3
      - third harmonic at 300 mVppd differential output and 100 MHz
-     - -63.06
-     - -60.61
-     - -54.86
+     - -63.07
+     - -60.57
+     - -54.78
      - dBc
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - psrr
      - supply to differential output rejection at 10 MHz, output-referred, every sample of fixed-seed mismatch
-     - 43.35
-     - 60.47
-     - 82.24
+     - 46.35
+     - 59.11
+     - 115.9
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, 20 mismatch samples at each
      - extracted
@@ -172,30 +172,30 @@ those transistors at the same corner. The typical value is the one at tt and
    * - model
      - gain of the Verilog-A model less that of the extracted transistors, at 100 MHz
      - -0.0508
-     - -0.0211
-     - -0.0027
+     - -0.021
+     - -0.0026
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - eye
      - vertical eye opening for a 30 mVppd, 1 Gb/s PRBS7 from the 100 ohm source
-     - 227.8
-     - 227.8
-     - 227.8
+     - 225.2
+     - 225.2
+     - 225.2
      - mV
      - tt, 1.8 V, 27 °C
      - extracted
    * - pattern_gain
      - transient gain on the settled bits of the 1 Gb/s PRBS7
-     - 17.14
-     - 17.65
-     - 17.91
+     - 17.06
+     - 17.57
+     - 17.82
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - fvf_pm
      - phase margin of the flipped-voltage-follower loops, differential and common mode, both cells
-     - 69.23
+     - 69.22
      - 71.43
      - 73.73
      - deg
@@ -203,25 +203,25 @@ those transistors at the same corner. The typical value is the one at tt and
      - extracted
    * - cmfb_pm
      - phase margin of the common-mode feedback loops of both cells
-     - 72.76
-     - 85.52
-     - 91.19
+     - 65.15
+     - 69.41
+     - 73.89
      - deg
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - startup
      - gain after a supply ramp from 0 V with every node at 0 V, and again after en is cycled
-     - 17.08
-     - 17.69
-     - 17.88
+     - 17.02
+     - 17.6
+     - 17.89
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - noise
      - input-referred noise of the amplifier alone at 10 MHz, from .noise (stretch)
-     - 9.584
-     - 9.584
-     - 9.584
+     - 9.609
+     - 9.609
+     - 9.609
      - nV/rtHz
      - tt, 1.8 V, 27 °C
      - extracted
@@ -267,49 +267,49 @@ those transistors at the same corner. The typical value is the one at tt and
      -
    * - model_gain
      - differential gain of the fitted model at 50 MHz in the lane's source and load
-     - 17.35
-     - 17.68
-     - 17.89
+     - 17.25
+     - 17.58
+     - 17.79
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_hd3
      - third harmonic of the fitted model at 300 mVppd differential output and 100 MHz
-     - -63.31
-     - -61.02
-     - -55.26
+     - -63.34
+     - -60.99
+     - -55.19
      - dBc
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - gain_step
      - the step between neighbouring gain codes that lies furthest from 3 dB, codes 0 to 6
      - 2.712
-     - 3.262
-     - 3.269
+     - 3.26
+     - 3.267
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - code_gain
      - gain at 50 MHz less 3 x code dB, at the code where it is largest, codes 0 to 6
-     - -0.6449
-     - 0.3682
-     - 0.5039
+     - -0.7421
+     - -0.4156
+     - 0.4046
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - code_gain_range
      - gain at 50 MHz less 3 x code dB at both ends of the supply and temperature range, at every corner, codes 0 to 6
-     - -1.198
+     - -1.292
      -
-     - 0.5651
+     - 0.4642
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - undriven_gain
      - differential gain at 50 MHz with every select pin of cell 1 open, left to the cell's own pull-downs
-     - 17.68
+     - 17.58
      -
-     - 17.68
+     - 17.58
      - dB
      - tt, 1.8 V, 27 °C, undriven 1
      - extracted
@@ -363,25 +363,25 @@ those transistors at the same corner. The typical value is the one at tt and
      - extracted
    * - psrr_nominal
      - supply to differential output rejection at 10 MHz without mismatch, so that a systematic path shows apart from offset
-     - 64.48
-     - 74.17
-     - 76.81
+     - 64.61
+     - 74.58
+     - 78.54
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - bandwidth_mismatch
      - -3 dB bandwidth, extracted cell, every sample of fixed-seed mismatch
-     - 527.5
+     - 531.7
      -
-     - 544.1
+     - 546.9
      - MHz
      - ss_hot, 1.71 V, 85 °C, 20 mismatch samples
      - extracted
    * - gain_range
      - differential gain at 50 MHz at both ends of the supply and temperature range, at every corner
-     - 16.8
+     - 16.71
      -
-     - 18.03
+     - 17.92
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
@@ -395,17 +395,17 @@ those transistors at the same corner. The typical value is the one at tt and
      - extracted
    * - signal_headroom_low_supply
      - least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd, at 1.71 V
-     - 138.3
+     - 138.4
      -
-     - 220.8
+     - 221
      - mV
      - ff_cold, ff_hot, 1.71 V, -40 to 85 °C
      - extracted
    * - signal_headroom
      - least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd
-     - 141.9
-     - 197.4
-     - 226.4
+     - 142.1
+     - 197.6
+     - 226.6
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
@@ -420,8 +420,8 @@ those transistors at the same corner. The typical value is the one at tt and
    * - iref_settled
      - reference current after each start-up event against its value at the end of the run
      - 0.0001943
-     - 0.1244
-     - 1.599
+     - 0.1243
+     - 1.601
      - %
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
@@ -435,9 +435,9 @@ those transistors at the same corner. The typical value is the one at tt and
      - extracted
    * - enable_off
      - supply current with en low
-     - 0.01889
-     - 0.0255
-     - 0.04212
+     - 0.01891
+     - 0.02552
+     - 0.04215
      - uA
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
@@ -467,17 +467,17 @@ those transistors at the same corner. The typical value is the one at tt and
      - schematic
    * - servo_pm
      - phase margin of the offset servo loop, broken at the gates of its sense pair
-     - 76.27
-     - 80.75
-     - 83.78
+     - 76.4
+     - 80.84
+     - 83.85
      - deg
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
    * - servo_corner
      - low-frequency -3 dB corner of the gain that the offset servo sets
-     - 12.22
-     - 19.99
-     - 32.55
+     - 12.11
+     - 19.82
+     - 32.28
      - kHz
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - extracted
@@ -491,79 +491,79 @@ those transistors at the same corner. The typical value is the one at tt and
      - extracted
    * - servo_range
      - how far the servo's trim pair is switched, (I1 - I2) / (I1 + I2), every sample of fixed-seed mismatch
-     - 0.014
-     - 0.0575
-     - 0.551
+     - 0.002
+     - 0.0425
+     - 0.427
      -
      - tt, ss_cold, 1.71 to 1.8 V, -40 to 27 °C, 20 mismatch samples at each
      - extracted
    * - settling
      - differential output offset 60 us after a 1 us supply ramp from 0 V and 60 us after en returns from 40 us low, every sample of fixed-seed mismatch
-     - 0.003649
-     - 0.6807
-     - 1.394
+     - 0.005327
+     - 0.4345
+     - 1.454
      - mV
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, 20 mismatch samples at each
      - extracted
    * - offset
      - differential output offset, every sample of fixed-seed mismatch
-     - 0.04
-     - 0.68
-     - 1.11
+     - 0.05
+     - 0.43
+     - 1.23
      - mV
      - tt, 1.8 V, 27 °C, 20 mismatch samples
      - extracted
    * - eye_about_zero
      - vertical eye opening about 0 V, every sample of fixed-seed mismatch
-     - 224.3
-     - 226.4
-     - 228.2
+     - 222
+     - 224.8
+     - 227.1
      - mV
      - tt, 1.8 V, 27 °C, 20 mismatch samples
      - extracted
    * - hd3_mismatch
      - third harmonic at 300 mVppd and 100 MHz, every sample of fixed-seed mismatch
-     - -61.34
-     - -60.48
-     - -59.97
+     - -61.56
+     - -60.66
+     - -60.13
      - dBc
      - tt, 1.8 V, 27 °C, 20 mismatch samples
      - extracted
    * - bandwidth_codes
      - -3 dB bandwidth at gain codes 0 to 5, extracted cell
-     - 539.8
+     - 541.1
      -
-     - 779.6
+     - 782.8
      - MHz
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 1, 2, 3, 4, 5
      - extracted
    * - bandwidth_mismatch_code0
      - -3 dB bandwidth at gain code 0, every sample of fixed-seed mismatch
-     - 602.4
+     - 603.6
      -
-     - 615.6
+     - 620.2
      - MHz
      - ss_hot, 1.71 V, 85 °C, code 0, 20 mismatch samples
      - extracted
    * - flatness_codes
      - largest deviation of the gain from its 50 MHz value between 1 and 300 MHz at gain codes 0 and 2, extracted cell
-     - 0.1826
+     - 0.1937
      -
-     - 0.3813
+     - 0.3945
      - dB
      - tt, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
      - extracted
    * - hd3_codes
      - third harmonic at 300 mVppd differential output and 100 MHz at gain codes 0 and 2, where the input swing is largest
-     - -60.87
+     - -60.83
      -
-     - -53.09
+     - -52.87
      - dBc
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
      - extracted
    * - signal_headroom_codes
      - least VDS - VDSAT of the signal-path devices over 10 settled periods at 300 mVppd output, at gain codes 0 and 2
-     - 100.8
+     - 99.86
      -
      - 226.4
      - mV
@@ -573,31 +573,31 @@ those transistors at the same corner. The typical value is the one at tt and
      - output swing of the hd3 bench at gain codes 0 and 2
      - 299.6
      -
-     - 301.3
+     - 301.4
      - mVppd
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
      - extracted
    * - psrr_code0
      - supply to differential output rejection at 10 MHz at gain code 0, every sample of fixed-seed mismatch
-     - 50.97
+     - 54.9
      -
-     - 82.25
+     - 66.33
      - dB
      - tt, 1.8 V, 27 °C, code 0, 20 mismatch samples
      - extracted
    * - psrr_nominal_code0
      - supply to differential output rejection at 10 MHz at gain code 0, without mismatch
-     - 70.68
+     - 70.16
      -
-     - 70.68
+     - 70.16
      - dB
      - tt, 1.8 V, 27 °C, code 0
      - extracted
    * - offset_code0
      - differential output offset at gain code 0, every sample of fixed-seed mismatch
-     - 0.02
+     - 0.06
      -
-     - 1.12
+     - 1.26
      - mV
      - tt, 1.8 V, 27 °C, code 0, 20 mismatch samples
      - extracted
@@ -605,103 +605,111 @@ those transistors at the same corner. The typical value is the one at tt and
      - phase margin of the flipped-voltage-follower loops at gain codes 0 and 2, where Rs is the whole ladder
      - 69.19
      -
-     - 73.71
+     - 73.7
+     - deg
+     - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
+     - extracted
+   * - cmfb_pm_codes
+     - phase margin of the common-mode feedback loops of both cells at gain codes 0 and 2, broken at the sense device's gate
+     - 65.15
+     -
+     - 74.38
      - deg
      - every corner, 1.71 to 1.89 V, -40 to 85 °C, code 0, 2
      - extracted
    * - model_code0
      - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 0
-     - -0.0432
-     - -0.0285
-     - -0.0155
+     - -0.0436
+     - -0.0286
+     - -0.0153
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_gain_code0
      - differential gain of the fitted model at 50 MHz at gain code 0
-     - -0.327
-     - -0.084
-     - 0.042
+     - -0.419
+     - -0.177
+     - -0.054
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_code1
      - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 1
      - -0.0444
-     - -0.029
-     - -0.0153
+     - -0.0291
+     - -0.0152
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_gain_code1
      - differential gain of the fitted model at 50 MHz at gain code 1
-     - 2.926
-     - 3.178
-     - 3.309
+     - 2.833
+     - 3.083
+     - 3.213
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_code2
      - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 2
-     - -0.0445
-     - -0.029
-     - -0.0147
+     - -0.0447
+     - -0.0291
+     - -0.0146
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_gain_code2
      - differential gain of the fitted model at 50 MHz at gain code 2
-     - 6.138
-     - 6.397
-     - 6.53
+     - 6.042
+     - 6.299
+     - 6.431
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_code3
      - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 3
      - -0.0306
-     - -0.0175
-     - -0.006
+     - -0.0174
+     - -0.0059
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_gain_code3
      - differential gain of the fitted model at 50 MHz at gain code 3
-     - 8.894
-     - 9.194
-     - 9.369
+     - 8.797
+     - 9.096
+     - 9.27
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_code4
      - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 4
      - -0.0209
-     - -0.0102
-     - -0.0004
+     - -0.01
+     - -0.0003
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_gain_code4
      - differential gain of the fitted model at 50 MHz at gain code 4
-     - 11.62
-     - 11.94
-     - 12.14
+     - 11.53
+     - 11.84
+     - 12.04
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_code5
      - gain of the Verilog-A model less that of the extracted transistors at 100 MHz, at gain code 5
      - -0.0212
-     - -0.0087
-     - 0.0014
+     - -0.0085
+     - 0.0016
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
    * - model_gain_code5
      - differential gain of the fitted model at 50 MHz at gain code 5
-     - 14.56
-     - 14.89
-     - 15.09
+     - 14.46
+     - 14.79
+     - 14.99
      - dB
      - every corner, 1.71 to 1.89 V, -40 to 85 °C
      - model
@@ -789,8 +797,8 @@ The eye at the limiting-stage input for a 1 Gb/s PRBS7 of 30 mVppd from the
 
 Supply rejection against frequency, output-referred, without mismatch. The
 specification holds it at 10 MHz, where a null of the supply path sits at
-every corner. Near 400 kHz it falls to 34.8 dB (ff_hot) to 38.3 dB (ss_cold),
-and near 400 MHz to 32.5 to 33.4 dB.
+every corner. Near 400 kHz it falls to 34.9 dB (ff_hot) to 38.4 dB (ss_cold),
+and near 400 MHz to 31.8 to 32.7 dB.
 
 .. image:: datasheet/psrr.png
 
@@ -807,8 +815,8 @@ ramp from 0 V and after an en cycle, at the five corners.
 .. image:: datasheet/settling.png
 
 The settling row reads the output offset 60 µs after the ramp and 60 µs
-after en returns. In the CI run it was at most 1.39 mV over 20 samples at
-each corner (ss_hot, sample 20), against 5 mV. On the design before the gain
+after en returns. In the CI run it was at most 1.45 mV over 20 samples at
+each corner (ss_cold, sample 18), against 5 mV. On the design before the gain
 step and the bias redesign, the slowest sample settled to within 1 mV of its
 final offset in 54.8 µs after the ramp (ss_hot) and 21.9 µs after en
 (ss_cold), in reruns of the sign-off's settling decks with 200 µs holds
@@ -818,7 +826,7 @@ design.
 Layout
 ------
 
-The unit cell is 102.4 µm by 149.8 µm (15,351 µm² by signoff's figure). The picture was made by
+The unit cell is 102.4 µm by 150.5 µm (15,423 µm² by signoff's figure). The picture was made by
 ``make picture`` from the GDS that the layout script draws.
 
 .. image:: layout.png

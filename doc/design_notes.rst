@@ -1160,10 +1160,14 @@ the same way. The loop measurement now refuses a margin over 180°.
 Fix: the reference has a pair of its own (XRCR1 and XRCR2, 35 kΩ each, as
 Rcm), so only XMC2's gate sits on cmr. It costs two 0.35 by 34 µm strips at
 the lower left of the cell and a gate bus, and the cell grew 0.7 µm in
-height. XCC and the CMFB amplifier keep their sizes. On the extracted cell
-the worst margin is 65.1° at ff_cold (``signoff sim cmfb_loop`` at the five
-corners, codes 0, 2 and 6, on the circuit and layout of commit 2b74dba). A common-mode
-step of 20 µA into each of cell 1's outputs (dev run on that extraction, tt
-and ff_cold, 0.2 ns edges) lifts their common mode by 15.0 and 14.1 mV at
-the peak, and it then dips below its settled value by 1.7 % and 3.8 % of
-that peak.
+height. XCC and the CMFB amplifier keep their sizes. The pair loads the
+stage that drives the cell with another 35 kΩ per side. On cell 1's outputs
+that takes about 0.1 dB off the gain (17.36 to 17.26 dB at ss_hot, CI runs of
+commits 394ea9e and 26f502c), and each input carries 3.5 to 4.0 fF more
+extracted wiring. On the extracted cell the worst margin is 65.1° at ff_cold
+(``signoff sim cmfb_loop`` at the five corners, codes 0, 2 and 6, on the
+circuit and layout of commit 2b74dba), and the CI run of commit 26f502c gave
+the same. A common-mode step of 20 µA into each of cell 1's outputs (dev run
+on that extraction, tt and ff_cold, 0.2 ns edges) lifts their common mode by
+15.0 and 14.1 mV at the peak, and it then dips below its settled value by
+1.7 % and 3.8 % of that peak.

@@ -9,51 +9,51 @@
      - HD3 at 300 mVppd (dBc)
      - Noise at 10 MHz (nV/√Hz)
    * - 6
-     - 17.68
+     - 17.58
      - 2.79
-     - 537
-     - 0.264
-     - -54.9
+     - 538
+     - 0.256
+     - -54.8
      - 9.6
    * - 5
-     - 14.89
+     - 14.79
      - 2.95
-     - 540
-     - 0.244 (1.8 V, 27 °C only)
+     - 541
+     - 0.236 (1.8 V, 27 °C only)
      - not run
-     - 12.2
+     - 12.3
    * - 4
-     - 11.94
+     - 11.84
      - 2.76
-     - 558
-     - 0.162 (1.8 V, 27 °C only)
+     - 560
+     - 0.152 (1.8 V, 27 °C only)
      - not run
      - 16.3
    * - 3
-     - 9.18
+     - 9.08
      - 2.81
-     - 582
-     - 0.091 (1.8 V, 27 °C only)
+     - 584
+     - 0.098 (1.8 V, 27 °C only)
      - not run
      - 21.7
    * - 2
-     - 6.37
+     - 6.27
      - 3.22
-     - 600
-     - 0.376
-     - -55.1
-     - 29.3
+     - 602
+     - 0.389
+     - -55.0
+     - 29.4
    * - 1
-     - 3.15
+     - 3.05
      - 3.26
-     - 606
-     - 0.287 (1.8 V, 27 °C only)
+     - 608
+     - 0.300 (1.8 V, 27 °C only)
      - not run
-     - 42.0
+     - 42.1
    * - 0
-     - -0.11
+     - -0.21
      - -
-     - 609
-     - 0.381
-     - -53.1
-     - 60.2
+     - 611
+     - 0.395
+     - -52.9
+     - 60.4

@@ -10,109 +10,109 @@
      - ff_hot
    * - gain
      - V/V
-     - 7.666
-     - 7.803
-     - 7.361
-     - 7.865
-     - 7.429
+     - 7.59
+     - 7.723
+     - 7.288
+     - 7.787
+     - 7.358
    * - gain0
      - V/V
-     - 0.9918
-     - 1.003
-     - 0.9618
-     - 1.007
-     - 0.9754
+     - 0.9825
+     - 0.9936
+     - 0.9529
+     - 0.998
+     - 0.9667
    * - gain1
      - V/V
-     - 1.444
-     - 1.456
-     - 1.399
-     - 1.468
-     - 1.424
+     - 1.43
+     - 1.441
+     - 1.386
+     - 1.454
+     - 1.411
    * - gain2
      - V/V
-     - 2.091
-     - 2.098
-     - 2.025
-     - 2.127
-     - 2.073
+     - 2.071
+     - 2.076
+     - 2.005
+     - 2.106
+     - 2.054
    * - gain3
      - V/V
-     - 2.886
-     - 2.912
-     - 2.781
-     - 2.949
-     - 2.837
+     - 2.858
+     - 2.882
+     - 2.753
+     - 2.92
+     - 2.81
    * - gain4
      - V/V
-     - 3.96
-     - 4.008
-     - 3.808
-     - 4.055
-     - 3.872
+     - 3.921
+     - 3.967
+     - 3.77
+     - 4.015
+     - 3.835
    * - gain5
      - V/V
-     - 5.559
-     - 5.642
-     - 5.34
-     - 5.699
-     - 5.409
+     - 5.503
+     - 5.584
+     - 5.287
+     - 5.643
+     - 5.357
    * - f_hp
      - Hz
-     - 1.996e+04
-     - 1.349e+04
-     - 1.211e+04
-     - 3.274e+04
-     - 3.082e+04
+     - 1.979e+04
+     - 1.336e+04
+     - 1.2e+04
+     - 3.246e+04
+     - 3.058e+04
    * - f_0
      - Hz
-     - 7.006e+08
-     - 5.838e+08
+     - 7.007e+08
+     - 5.839e+08
      - 5.733e+08
-     - 8.787e+08
-     - 8.705e+08
+     - 8.79e+08
+     - 8.706e+08
    * - q
      - 
-     - 0.72
-     - 0.7774
-     - 0.7693
-     - 0.6754
-     - 0.6637
+     - 0.7206
+     - 0.778
+     - 0.7699
+     - 0.676
+     - 0.6643
    * - f_z
      - Hz
-     - 1.003e+09
-     - 8.023e+08
-     - 7.713e+08
-     - 1.384e+09
-     - 1.405e+09
+     - 1.001e+09
+     - 8.009e+08
+     - 7.696e+08
+     - 1.383e+09
+     - 1.402e+09
    * - delay
      - s
-     - 2.199e-10
-     - 2.577e-10
-     - 2.569e-10
-     - 1.846e-10
-     - 1.842e-10
+     - 2.202e-10
+     - 2.58e-10
+     - 2.572e-10
+     - 1.848e-10
+     - 1.844e-10
    * - k3
      - 1/V²
-     - 0.175
-     - 0.341
-     - 0.2099
-     - 0.1669
-     - 0.1314
+     - 0.1757
+     - 0.3439
+     - 0.2109
+     - 0.1675
+     - 0.1309
    * - rcm
      - Ω
-     - 3.673e+04
-     - 3.937e+04
-     - 4.174e+04
-     - 3.156e+04
-     - 3.345e+04
+     - 1.836e+04
+     - 1.968e+04
+     - 2.086e+04
+     - 1.578e+04
+     - 1.672e+04
    * - cin
      - F
-     - 1.424e-13
-     - 1.371e-13
-     - 1.402e-13
-     - 1.444e-13
-     - 1.484e-13
+     - 1.476e-13
+     - 1.425e-13
+     - 1.456e-13
+     - 1.496e-13
+     - 1.536e-13
    * - vocm
      - V
      - 1.191
@@ -129,8 +129,8 @@
      - 328.4
    * - cout
      - F
-     - 5.816e-13
-     - 5.999e-13
-     - 6.137e-13
-     - 5.488e-13
-     - 5.6e-13
+     - 5.818e-13
+     - 6.001e-13
+     - 6.14e-13
+     - 5.49e-13
+     - 5.603e-13

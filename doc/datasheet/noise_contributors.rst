@@ -5,16 +5,16 @@
      - Noise (nV/√Hz)
      - Share of the noise power (%)
    * - cell 1, Ib sources M5, M6
-     - 4.31
+     - 4.32
      - 20.2
    * - cell 1, input followers M1, M2
-     - 4.17
+     - 4.18
      - 18.9
    * - cell 1, FVF feedback M3, M4
      - 3.48
      - 13.2
    * - cell 1, Rs
-     - 2.87
+     - 2.88
      - 9.0
    * - cell 1, mirror M7, M8
      - 2.61
@@ -29,26 +29,26 @@
      - 2.22
      - 5.4
    * - cell 2, Ib sources M5, M6
-     - 1.57
+     - 1.58
      - 2.7
    * - cell 2, input followers M1, M2
-     - 1.52
-     - 2.5
+     - 1.53
+     - 2.6
    * - cell 2, FVF feedback M3, M4
-     - 1.26
-     - 1.7
+     - 1.28
+     - 1.8
    * - cell 1, RL
      - 1.23
      - 1.6
    * - cell 2, Rs
-     - 1.04
+     - 1.06
      - 1.2
    * - offset servo, other devices
      - 0.97
      - 1.0
-   * - 30 other groups
-     - 1.64
-     - 2.9
+   * - 32 other groups
+     - 1.67
+     - 3.0
    * - total
-     - 9.58
+     - 9.61
      - 100.0

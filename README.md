@@ -35,8 +35,8 @@ lines (see Gain code below), while cell 2 always runs at full gain.
 
 ## Results
 
-The figures are those of the CI run of commit 394ea9e on 2026-12-20
-(`.ci/run` on a clean clone, 24 min 18 s on 8 cores). Both positions of the
+The figures are those of the CI run of commit 26f502c on 2026-12-21
+(`.ci/run` on a clean clone, 61 min 10 s on 8 cores). Both positions of the
 unit cell are the drawn cell's extraction (signoff's extraction with its
 fingers folded back into devices), and the bias block and the offset servo
 are schematic. signoff prints every row as "met on the schematic", because two
@@ -49,49 +49,53 @@ and maximum, the figures at each gain code, and the curves.
 
 | Row of the specification | Limit | Worst | Unit | Where | Netlist |
 |---|---|---|---|---|---|
-| differential gain at 50 MHz | 16.5 to 19.5 | 17.36 (up to 17.89) | dB | ss_hot | extracted cell |
-| -3 dB bandwidth | at least 500 | 536.7 | MHz | ss_hot | extracted cell |
-| flatness from 1 to 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.264 | dB | tt, 85 °C, 1.71 V | extracted cell |
-| HD3 at 300 mVppd and 100 MHz | at most -40 | -54.86 | dBc | ss_cold | extracted cell |
-| supply rejection at 10 MHz, 20 mismatch samples at each corner | at least 35 | 43.35 | dB | ss_cold sample 15 | extracted cell |
+| differential gain at 50 MHz | 16.5 to 19.5 | 17.26 (up to 17.79) | dB | ss_hot | extracted cell |
+| -3 dB bandwidth | at least 500 | 537.7 | MHz | ss_hot | extracted cell |
+| flatness from 1 to 300 MHz, tt over 3 supplies and 3 temperatures | at most 0.5 | 0.256 | dB | tt, 85 °C, 1.71 V | extracted cell |
+| HD3 at 300 mVppd and 100 MHz | at most -40 | -54.78 | dBc | ss_cold | extracted cell |
+| supply rejection at 10 MHz, 20 mismatch samples at each corner | at least 35 | 46.35 | dB | ff_hot sample 20 | extracted cell |
 | supply power, tt over 3 supplies and 3 temperatures | at most 18 | 15.21 | mW | tt, 85 °C, 1.89 V | extracted cell |
 | model gain less transistor gain at 100 MHz | -0.5 to 0.5 | -0.051 | dB | ss_hot | model against extracted cell |
-| eye of a 30 mVppd 1 Gb/s PRBS7 (main function, tt) | at least 150 | 227.8 | mV | tt | extracted cell |
-| gain on the settled PRBS7 bits | 16.5 to 19.5 | 17.14 | dB | ss_hot | extracted cell |
+| eye of a 30 mVppd 1 Gb/s PRBS7 (main function, tt) | at least 150 | 225.2 | mV | tt | extracted cell |
+| gain on the settled PRBS7 bits | 16.5 to 19.5 | 17.06 | dB | ss_hot | extracted cell |
 | FVF loop phase margin | at least 45 | 69.2 | deg | ss_cold | extracted cell |
-| CMFB loop phase margin | at least 45 | 72.8 | deg | ff_hot | extracted cell |
-| gain after start-up and after an en cycle | 16.5 to 19.5 | 17.08 | dB | ff_hot | extracted cell |
-| input-referred noise at 10 MHz (stretch) | at most 6 | 9.58 | nV/√Hz | tt | extracted cell, missed, gates nothing |
+| CMFB loop phase margin, broken at the sense device's gate | at least 45 | 65.1 | deg | ff_cold | extracted cell |
+| gain after start-up and after an en cycle | 16.5 to 19.5 | 17.02 | dB | ff_hot | extracted cell |
+| input-referred noise at 10 MHz (stretch) | at most 6 | 9.61 | nV/√Hz | tt | extracted cell, missed, gates nothing |
 | control logic: testbench, reset test, routing, setup and hold slack | locked rows | not built | | | open in `signoff/pending` |
 
 The gain step's own rows, all at code 6 unless named, on the extracted cell:
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| gain less 3 × code, codes 0 to 6, five corners | ±1.5 dB | -0.64 dB | ss_hot |
-| the same at 1.71 and 1.89 V, -40 and 85 °C | ±1.5 dB | -1.20 dB | ff_cold, 85 °C, 1.71 V |
+| gain less 3 × code, codes 0 to 6, five corners | ±1.5 dB | -0.74 dB | ss_hot |
+| the same at 1.71 and 1.89 V, -40 and 85 °C | ±1.5 dB | -1.29 dB | ff_cold, 85 °C, 1.71 V |
 | each 3 dB step, five corners | 2.5 to 3.5 dB | 2.71 dB (up to 3.27) | ff_hot |
-| bandwidth at codes 0 to 5, five corners | at least 500 MHz | 539.8 MHz | ss_hot, code 5 |
-| bandwidth, 20 mismatch samples at ss_hot | at least 500 MHz | 527.5 MHz (code 6), 602.4 MHz (code 0) | samples 14 and 16 |
-| flatness at codes 0 and 2, tt over 3 V × 3 T | at most 0.5 dB | 0.381 dB | code 0, -40 °C, 1.89 V |
-| HD3 at 300 mVppd, codes 0 and 2, five corners | at most -40 dBc | -53.09 dBc, headroom 100.8 mV | ff_hot, code 0 |
-| supply rejection at code 0, 20 samples at tt | at least 35 dB | 50.97 dB (70.68 dB without mismatch) | sample 15 |
-| offset at code 0, 20 samples at tt | at most 5 mV | 1.12 mV | sample 7 |
+| bandwidth at codes 0 to 5, five corners | at least 500 MHz | 541.1 MHz | ss_hot, code 5 |
+| bandwidth, 20 mismatch samples at ss_hot | at least 500 MHz | 531.7 MHz (code 6), 603.6 MHz (code 0) | sample 10 |
+| flatness at codes 0 and 2, tt over 3 V × 3 T | at most 0.5 dB | 0.395 dB | code 0, -40 °C, 1.89 V |
+| HD3 at 300 mVppd, codes 0 and 2, five corners | at most -40 dBc | -52.87 dBc, headroom 99.9 mV | ff_hot, code 0 |
+| supply rejection at code 0, 20 samples at tt | at least 35 dB | 54.90 dB (70.16 dB without mismatch) | sample 4 |
+| offset at code 0, 20 samples at tt | at most 5 mV | 1.26 mV | sample 18 |
 | FVF phase margin at codes 0 and 2 | at least 45° | 69.2° | ss_cold, code 2 |
-| gain with every select pin undriven, tt | 16.5 to 19.5 dB | 17.68 dB | |
+| CMFB phase margin at codes 0 and 2 | at least 45° | 65.1° | ff_cold, code 2 |
+| gain with every select pin undriven, tt | 16.5 to 19.5 dB | 17.58 dB | |
 | model less transistors at 100 MHz, codes 0 to 5 | ±0.5 dB | -0.045 dB | ss_hot, code 2 |
 
 The other own rows held too, among them the bandwidth under mismatch at
 code 6 that the constant-gm reference's redesign (K = 16, a long pair and
 larger sinks) was made for, the sinks' match over 20 samples at every corner
 (0.70 % at worst), the model's own gain at every code, the headroom rows, the
-servo's margin (76.3°), corner (32.5 kHz) and settling (1.39 mV at worst), and
-the offset (1.11 mV at code 6). The drawn cell had zero DRC errors in KLayout's
-and Magic's decks and an LVS match, and the cell row read 8.66 to 8.92 dB. The
-flatness at the inner codes, which CI leaves out, is 0.386 dB at worst over
-tt, 3 V × 3 T (`make flatness-codes` on commit d03c48a, `doc/flatness_codes.txt`).
-The slowest run was startup at ff_hot, 190 s, and the runs of the amplifier's
-sign-off took 9,292 CPU-seconds in all.
+servo's margin (76.4°), corner (32.3 kHz) and settling (1.45 mV at worst), and
+the offset (1.23 mV at code 6). The drawn cell had zero DRC errors in KLayout's
+and Magic's decks and an LVS match, and the cell row read 8.56 to 8.82 dB. The
+flatness at the inner codes, which CI leaves out, is recorded over tt, 3 V × 3 T
+by `make flatness-codes` in `doc/flatness_codes.txt`.
+The slowest run was startup at ss_hot, 438 s, and the runs of the amplifier's
+sign-off took about 23,800 CPU-seconds in all, from the run folders' file times.
+This machine ran the same startup deck on the cell before the CMFB change at
+the pace of the present one, so most of the growth over earlier CI runs is the
+machine's.
 
 Two budgets of the gain step are missed, and stand in `signoff/pending`
 although no row fails on them: each of cell 1's outputs carries about 15 fF
@@ -103,8 +107,7 @@ extracted network, against 1.10 (design notes, Gain step).
 
 ![unit cell](doc/layout.png)
 
-The unit cell is 102.4 µm by 149.8 µm (15,351 µm² by signoff's figure, 22 % more
-than before the gain step). `layout/postamp_cell.py` draws it with gdstk, and
+The unit cell is 102.4 µm by 150.5 µm (15,423 µm² by signoff's figure). `layout/postamp_cell.py` draws it with gdstk, and
 `layout/picture.py` made the picture from that GDS (`make picture`). From bottom
 to top it holds the mirror array and its source resistors, with the Rcm pair
 and the CMFB reference's pair at the lower left and the select inputs at the
@@ -195,20 +198,20 @@ place. Codes 1 and 0 leave Rs alone and steer a share of each mirror's
 current to the opposite output through cascode fingers that are otherwise
 off, so each output keeps its DC current and its drain capacitance.
 
-Measured at each code in the CI run of commit 394ea9e, extracted cell. The
+Measured at each code in the CI run of commit 26f502c, extracted cell. The
 flatness at codes 0, 2 and 6 is the worst of tt over 3 V × 3 T; at the inner
 codes CI runs tt alone, and the whole grid is in `doc/flatness_codes.txt`.
 HD3 runs at codes 0, 2 and 6 only.
 
 | Code | Gain at tt (dB) | Step from the code below (dB) | Bandwidth, worst corner (MHz) | Flatness (dB) | HD3 at 300 mVppd, worst corner (dBc) | Noise at 10 MHz, tt (nV/√Hz) |
 |---|---|---|---|---|---|---|
-| 6 | 17.68 | 2.79 | 537 | 0.264 | -54.9 | 9.6 |
-| 5 | 14.89 | 2.95 | 540 | 0.244 (tt only) | not run | 12.2 |
-| 4 | 11.94 | 2.76 | 558 | 0.162 (tt only) | not run | 16.3 |
-| 3 | 9.18 | 2.81 | 582 | 0.091 (tt only) | not run | 21.7 |
-| 2 | 6.37 | 3.22 | 600 | 0.376 | -55.1 | 29.3 |
-| 1 | 3.15 | 3.26 | 606 | 0.287 (tt only) | not run | 42.0 |
-| 0 | -0.11 | - | 609 | 0.381 | -53.1 | 60.2 |
+| 6 | 17.58 | 2.79 | 538 | 0.256 | -54.8 | 9.6 |
+| 5 | 14.79 | 2.95 | 541 | 0.236 (tt only) | not run | 12.3 |
+| 4 | 11.84 | 2.76 | 560 | 0.152 (tt only) | not run | 16.3 |
+| 3 | 9.08 | 2.81 | 584 | 0.098 (tt only) | not run | 21.7 |
+| 2 | 6.27 | 3.22 | 602 | 0.389 | -55.0 | 29.4 |
+| 1 | 3.05 | 3.26 | 608 | 0.300 (tt only) | not run | 42.1 |
+| 0 | -0.21 | - | 611 | 0.395 | -52.9 | 60.4 |
 
 ## Files
 
