@@ -71,7 +71,7 @@ Operating conditions
      - 27
      - 85
      - °C
-   * - input common mode
+   * - input common mode, from the front end (every row is met at 1.2 V, and no other value has been run)
      -
      - 1.2
      -
