@@ -89,8 +89,9 @@ larger sinks) was made for, the sinks' match over 20 samples at every corner
 servo's margin (76.4°), corner (32.3 kHz) and settling (1.45 mV at worst), and
 the offset (1.23 mV at code 6). The drawn cell had zero DRC errors in KLayout's
 and Magic's decks and an LVS match, and the cell row read 8.56 to 8.82 dB. The
-flatness at the inner codes, which CI leaves out, is recorded over tt, 3 V × 3 T
-by `make flatness-codes` in `doc/flatness_codes.txt`.
+flatness at the inner codes, which CI leaves out, is 0.399 dB at worst over
+tt, 3 V × 3 T (code 1, -40 °C, 1.89 V; `make flatness-codes` on commit 6a57fb3,
+`doc/flatness_codes.txt`).
 The slowest run was startup at ss_hot, 438 s, and the runs of the amplifier's
 sign-off took about 23,800 CPU-seconds in all, from the run folders' file times.
 This machine ran the same startup deck on the cell before the CMFB change at
