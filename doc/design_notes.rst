@@ -1007,7 +1007,7 @@ but ``make flatness-codes`` then gave 0.494 dB at code 5 (85 °C, 1.71 V),
 in dev runs on the drawn cell (commit d03c48a) gave 0.381 dB at code 0, 0.376
 dB at code 2, 0.372 dB at code 5 and 0.264 dB at code 6 at the worst corners
 of the grid, and 537 MHz at ss_hot at code 6. ``make flatness-codes`` on that
-commit gives 0.386 dB at worst over the inner codes (doc/flatness_codes.txt).
+commit gave 0.386 dB at worst over the inner codes.
 
 The capacitance across Rs, measured on the extraction of commit d03c48a as in
 the schematic table above (the devices and wiring of the ladder, the switches, the
