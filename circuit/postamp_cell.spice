@@ -165,8 +165,8 @@ XRCM1 inp cmi vss sky130_fd_pr__res_high_po w=0.35 l=34 $ 35 kohm, over 40 RL ha
 XRCM2 inn cmi vss sky130_fd_pr__res_high_po w=0.35 l=34 $ as XRCM1
 
 * CMFB reference, the input common mode on a pair of its own
-* The cascodes' gate-drain capacitance carries the output common mode into cmi with the opposite
-* sign to the CMFB's own path, so the reference is kept off cmi.
+* The cascodes' gate capacitance carries the output common mode into cmi, which as the reference
+* would close a positive loop inside the CMFB loop, so the reference is kept off cmi.
 XRCR1 inp cmr vss sky130_fd_pr__res_high_po w=0.35 l=34 $ as XRCM1; only the reference gate sits on cmr
 XRCR2 inn cmr vss sky130_fd_pr__res_high_po w=0.35 l=34 $ as XRCR1
 
