@@ -94,9 +94,10 @@ tt, 3 V × 3 T (code 1, -40 °C, 1.89 V; `make flatness-codes` on commit 6a57fb3
 `doc/flatness_codes.txt`).
 The slowest run was startup at ss_hot, 438 s, and the runs of the amplifier's
 sign-off took about 23,800 CPU-seconds in all, from the run folders' file times.
-This machine ran the same startup deck on the cell before the CMFB change at
-the pace of the present one, so most of the growth over earlier CI runs is the
-machine's.
+Run side by side on this machine beside the CI run and stopped after about
+nine minutes, the tt startup deck had simulated 84.6 µs on the cell before the
+CMFB change and 80.9 µs on the present one, so most of the growth over
+earlier CI runs is the machine's.
 
 Two budgets of the gain step are missed, and stand in `signoff/pending`
 although no row fails on them: each of cell 1's outputs carries about 15 fF
