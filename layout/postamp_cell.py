@@ -652,18 +652,18 @@ for net in ("cmi", "ge", "gf", "cmr"):
 
 rcm_width, rcm_length, rcm_segments = RCM
 for xs, net, x_riser in ((RCM_X, "cmi", X_CMI[0]), (RCR_X, "cmr", X_CMR[0])):
-    pair = [draw.res_high_po(cell, x, Y_ROW0, rcm_width, rcm_length, segments=rcm_segments) for x in xs]
-    for resistor, end in zip(pair, ("inp", "inn")):
+    strips = [draw.res_high_po(cell, x, Y_ROW0, rcm_width, rcm_length, segments=rcm_segments) for x in xs]
+    for resistor, end in zip(strips, ("inp", "inn")):
         x, y = resistor.b.center
         bus = well_gates[end]
         via_stack(cell, "met1", "met3", x, y, 0.6, 1.0)
         box(cell, "met3", x - 0.3, y, x + 0.3, bus.center[1])
         via_stack(cell, "met2", "met3", x, bus.center[1], 0.6, bus.height)
-    low = pair[0].a.center[1]
-    for resistor in pair:
+    low = strips[0].a.center[1]
+    for resistor in strips:
         via_stack(cell, "met1", "met2", *resistor.a.center, 0.6, 1.0)
-    box(cell, "met2", min(x_riser, pair[0].a.center[0]) - 0.3, low - 0.3,
-        max(x_riser, pair[-1].a.center[0]) + 0.3, low + 0.3)
+    box(cell, "met2", min(x_riser, strips[0].a.center[0]) - 0.3, low - 0.3,
+        max(x_riser, strips[-1].a.center[0]) + 0.3, low + 0.3)
     via_stack(cell, "met2", "met3", x_riser, low, 0.6, 0.6)
     box(cell, "met3", x_riser - 0.3, low, x_riser + 0.3, well_gates[net].center[1])
     via_stack(cell, "met2", "met3", x_riser, well_gates[net].center[1], 0.6, GATE_BUS)

@@ -80,10 +80,15 @@ def cmfb_return_ratio(p, load, s):
     return -returned[1]
 
 
+def bench_environment(folder, header="loop_toy_header.spice", cells="loop_toy_cells.spice"):
+    """The sign-off's variables for the loop bench on the toy files; an absolute path replaces a file of tests/cases."""
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(CASES / header), "SIGNOFF_NETLIST": str(CASES / cells),
+            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+
+
 def run_bench(loop, folder, header="loop_toy_header.spice", cells="loop_toy_cells.spice", harness="loop_toy_harness.spice"):
     """Run benches/loop.py on the toy files; an absolute path replaces a file of tests/cases."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(CASES / header),
-                       SIGNOFF_NETLIST=str(CASES / cells), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8")
+    environment = dict(os.environ, **bench_environment(folder, header, cells))
     return subprocess.run([sys.executable, "benches/loop.py", loop, "--top", str(CASES / "loop_toy_top.spice"),
                            "--harness", str(CASES / harness)],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
@@ -128,11 +133,8 @@ class LoopBenchTest(unittest.TestCase):
         # A break at the loads' gates leaves the Miller capacitor and the sense device closed
         # round vcmfb on the driven side, and overstates the toy's margin.
         loads = bench.Loop("postamp_cell", ("vcmfb",), {"loop": (1,)}, bench.CELL_SWEEP)
-        environment = {"SIGNOFF_DIR": None, "SIGNOFF_HEADER": str(CASES / "loop_toy_header.spice"),
-                       "SIGNOFF_NETLIST": str(CASES / "loop_toy_cells.spice"), "SIGNOFF_CORNER": "tt"}
         with tempfile.TemporaryDirectory() as folder:
-            environment["SIGNOFF_DIR"] = folder
-            with mock.patch.dict(bench.LOOPS, {"loads": loads}), mock.patch.dict(os.environ, environment), \
+            with mock.patch.dict(bench.LOOPS, {"loads": loads}), mock.patch.dict(os.environ, bench_environment(folder)), \
                     contextlib.redirect_stdout(io.StringIO()):
                 margins, failures = bench.run("loads", CASES / "loop_toy_top.spice", CASES / "loop_toy_harness.spice")
         self.assertEqual(failures, [])
